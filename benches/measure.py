@@ -1,0 +1,380 @@
+#!/usr/bin/env python3
+# ----------------------------------------------------------------------------
+# measure.py    Figures of the step PA benches from ngspice data
+# ----------------------------------------------------------------------------
+"""Reads the wrdata tables that a bench leaves in its run folder and prints
+its figures as 'name = number' lines.
+
+    python3 benches/measure.py BENCH [--dir DIR] [--vdd VOLTS]
+
+DIR defaults to $SIGNOFF_DIR and VOLTS to $SIGNOFF_VDD. Any missing or
+garbled input ends the run with exit status 1 and no figures.
+"""
+
+import argparse
+import math
+import os
+import sys
+
+import numpy as np
+
+F0 = 2.44e9
+R0 = 50.0
+RATED_V = 1.98
+CODES = range(1, 8)
+MODE_OF_CODE = {1: 1, 2: 2, 3: 3, 4: 3, 5: 4, 6: 5, 7: 6}
+
+
+class MeasureError(Exception):
+    pass
+
+
+# ============================================================================
+# Tables
+# ============================================================================
+
+def read_table(path, columns):
+    """Columns of a wrdata file written with wr_singlescale and wr_vecnames."""
+    if not os.path.isfile(path):
+        raise MeasureError("missing data file %s" % path)
+    with open(path) as handle:
+        lines = [line.split() for line in handle if line.strip()]
+    if len(lines) < 2:
+        raise MeasureError("no data rows in %s" % path)
+    header = lines[0]
+    for name in columns:
+        if name not in header:
+            raise MeasureError("column %s missing in %s" % (name, path))
+    try:
+        rows = np.array([[float(value) for value in row] for row in lines[1:]])
+    except ValueError:
+        raise MeasureError("unparsed number in %s" % path)
+    if rows.ndim != 2 or rows.shape[1] != len(header):
+        raise MeasureError("ragged rows in %s" % path)
+    if not np.all(np.isfinite(rows)):
+        raise MeasureError("non-finite value in %s" % path)
+    table = {name: rows[:, header.index(name)] for name in columns}
+    table["scale"] = rows[:, 0]
+    return table
+
+
+# ============================================================================
+# Two-port figures
+# ============================================================================
+
+def db20(value):
+    return 20.0 * np.log10(np.abs(value))
+
+
+def rollett_mu(s11, s12, s21, s22):
+    """Edwards-Sinsky stability factor, above 1 for unconditional stability."""
+    delta = s11 * s22 - s12 * s21
+    return (1.0 - np.abs(s11) ** 2) / (np.abs(s22 - delta * np.conj(s11))
+                                        + np.abs(s12 * s21))
+
+
+def gain_figures(s21_db, s11_db):
+    """Top-mode gain, span, least mode step and worst S11 over codes 1 to 7."""
+    for code in CODES:
+        if code not in s21_db or code not in s11_db:
+            raise MeasureError("code %d missing" % code)
+
+    # Steps between neighbouring modes; codes 3 and 4 are both mode 3
+    steps = []
+    for low in CODES:
+        for high in CODES:
+            if MODE_OF_CODE[high] == MODE_OF_CODE[low] + 1:
+                steps.append(s21_db[high] - s21_db[low])
+
+    return {
+        "s21_top_db": s21_db[7],
+        "span_db": s21_db[7] - s21_db[1],
+        "min_step_db": min(steps),
+        "s11_worst_db": max(s11_db[code] for code in CODES),
+    }
+
+
+# ============================================================================
+# Waveform figures
+# ============================================================================
+
+def fundamental(time, value, frequency=F0, cycles=None):
+    """Peak amplitude at the frequency over whole cycles at the record's end."""
+    span = time[-1] - time[0]
+    available = int(math.floor(span * frequency + 1e-6))
+    if available < 1:
+        raise MeasureError("record shorter than one cycle")
+    count = available if cycles is None else min(cycles, available)
+    start = time[-1] - count / frequency
+    points = 64 * count
+    grid = start + (np.arange(points) + 0.5) * (count / frequency) / points
+    sample = np.interp(grid, time, value)
+    phase = 2.0 * np.pi * frequency * grid
+    in_phase = 2.0 * np.mean(sample * np.cos(phase))
+    quadrature = 2.0 * np.mean(sample * np.sin(phase))
+    return math.hypot(in_phase, quadrature)
+
+
+def window_mean(time, value, frequency=F0):
+    """Mean over whole cycles at the record's end."""
+    count = int(math.floor((time[-1] - time[0]) * frequency + 1e-6))
+    if count < 1:
+        raise MeasureError("record shorter than one cycle")
+    start = time[-1] - count / frequency
+    points = 64 * count
+    grid = start + (np.arange(points) + 0.5) * (count / frequency) / points
+    return float(np.mean(np.interp(grid, time, value)))
+
+
+def dbm(amplitude, resistance=R0):
+    if amplitude <= 0:
+        raise MeasureError("no output signal")
+    return 10.0 * math.log10(amplitude ** 2 / (2.0 * resistance) / 1e-3)
+
+
+def settle_time(time, value, edge, band=0.05, final_span=100e-9):
+    """Time from the edge until the value stays within band of its final level.
+
+    The final level is the mean over the last final_span. A value that is
+    still outside the band inside that span has not settled.
+    """
+    final_start = time[-1] - final_span
+    final_mask = time >= final_start
+    if np.count_nonzero(final_mask) < 2:
+        raise MeasureError("no samples in the final window")
+    final = float(np.mean(value[final_mask]))
+    if final <= 0:
+        raise MeasureError("final level %g is not positive" % final)
+    after = time >= edge
+    outside = after & (np.abs(value - final) > band * final)
+    if not np.any(after):
+        raise MeasureError("edge after the record")
+    if not np.any(outside):
+        return 0.0
+    last = np.nonzero(outside)[0][-1]
+    if time[last] >= final_start:
+        raise MeasureError("not settled before the final window")
+    # the value is back in band at the next sample
+    return float(time[last + 1] - edge)
+
+
+def interpolate_at(x_points, y_points, x_target):
+    """Linear interpolation on a rising x; None outside the covered range."""
+    x_points = np.asarray(x_points, dtype=float)
+    if np.any(np.diff(x_points) <= 0):
+        raise MeasureError("sweep is not rising")
+    if x_target < x_points[0] or x_target > x_points[-1]:
+        return None
+    return float(np.interp(x_target, x_points, y_points))
+
+
+# ============================================================================
+# Device voltages
+# ============================================================================
+
+def device_classes(code):
+    """Terminal nets (gate, drain, source) of each device class in a code."""
+    classes = {"ps_bottom": [("p", "mid", None)], "ps_top": [("sg", "out", "mid")]}
+    for segment in range(3):
+        state = "on" if (code >> segment) & 1 else "off"
+        classes.setdefault("drv_in_" + state, []).append(
+            ("g%d" % segment, "x%d" % segment, None))
+        classes.setdefault("drv_cas_" + state, []).append(
+            ("cg%d" % segment, "d", "x%d" % segment))
+    return classes
+
+
+def class_peaks(table, code):
+    """Largest |Vgs|, |Vgd| and |Vds| of every device class."""
+    peaks = {}
+
+    def net(name):
+        return 0.0 if name is None else table[name]
+
+    for name, devices in device_classes(code).items():
+        worst = {"vgs": 0.0, "vgd": 0.0, "vds": 0.0}
+        for gate, drain, source in devices:
+            g, d, s = net(gate), net(drain), net(source)
+            worst["vgs"] = max(worst["vgs"], float(np.max(np.abs(g - s))))
+            worst["vgd"] = max(worst["vgd"], float(np.max(np.abs(g - d))))
+            worst["vds"] = max(worst["vds"], float(np.max(np.abs(d - s))))
+        for kind, value in worst.items():
+            peaks["%s_%s" % (name, kind)] = value
+    return peaks
+
+
+# ============================================================================
+# Benches
+# ============================================================================
+
+def measure_gain(folder):
+    s21_db, s11_db = {}, {}
+    for code in CODES:
+        table = read_table(os.path.join(folder, "gain_code%d.dat" % code),
+                           ["s21r", "s21i", "s11r", "s11i"])
+        s21_db[code] = float(db20(complex(table["s21r"][0], table["s21i"][0])))
+        s11_db[code] = float(db20(complex(table["s11r"][0], table["s11i"][0])))
+    figures = gain_figures(s21_db, s11_db)
+    for code in CODES:
+        figures["s21_code%d_db" % code] = s21_db[code]
+    return figures
+
+
+def measure_stability(folder):
+    figures = {}
+    for code in CODES:
+        table = read_table(os.path.join(folder, "stability_code%d.dat" % code),
+                           ["s11r", "s11i", "s12r", "s12i",
+                            "s21r", "s21i", "s22r", "s22i"])
+        s = {key: table[key + "r"] + 1j * table[key + "i"]
+             for key in ("s11", "s12", "s21", "s22")}
+        mu = rollett_mu(s["s11"], s["s12"], s["s21"], s["s22"])
+        figures["mu_code%d" % code] = float(np.min(mu))
+    figures["mu_min"] = min(figures.values())
+    return figures
+
+
+WAKE_EDGE = 100.5e-9
+STANDBY_SPAN = (60e-9, 95e-9)
+
+
+def measure_wake(folder):
+    figures = {}
+    standby = []
+    for code, mode in ((7, "top"), (1, "bottom")):
+        table = read_table(os.path.join(folder, "wake_code%d.dat" % code),
+                           ["idd", "idrv", "ipa", "iref"])
+        time = table["scale"]
+        figures["settle_drv_%s_ns" % mode] = 1e9 * settle_time(time, table["idrv"], WAKE_EDGE)
+        figures["settle_ps_%s_ns" % mode] = 1e9 * settle_time(time, table["ipa"], WAKE_EDGE)
+        mask = (time >= STANDBY_SPAN[0]) & (time <= STANDBY_SPAN[1])
+        if np.count_nonzero(mask) < 2:
+            raise MeasureError("no samples in the standby window")
+        total = table["idd"] + table["idrv"] + table["ipa"] + table["iref"]
+        standby.append(float(np.mean(total[mask])))
+    figures["settle_ns"] = max(figures.values())
+    figures["standby_ua"] = 1e6 * max(standby)
+    return figures
+
+
+DRIVE_CODES = {7: 6, 6: 5}
+DRIVE_LEVELS = [-21, -18, -15, -12, -9, -6, -3]
+DRIVE_NETS = ["rf_out", "d", "p", "out", "mid", "sg", "g0", "g1", "g2",
+              "x0", "x1", "x2", "cg0", "cg1", "cg2"]
+
+
+def measure_drive(folder):
+    figures = {}
+    worst_at_8dbm = []
+    safe_levels = []
+    for code, mode in DRIVE_CODES.items():
+        outputs, peak_rows = [], []
+        for level in DRIVE_LEVELS:
+            table = read_table(os.path.join(folder, "drive_code%d_pav%d.dat" % (code, level)),
+                               DRIVE_NETS)
+            outputs.append(dbm(fundamental(table["scale"], table["rf_out"])))
+            peak_rows.append(class_peaks(table, code))
+        figures["m%d_pout_dbm" % mode] = outputs[-1]
+        for key, value in peak_rows[-1].items():
+            figures["m%d_%s_v" % (mode, key)] = value
+
+        # Peaks at 8 dBm out, interpolated along the sweep
+        for key in peak_rows[0]:
+            value = interpolate_at(outputs, [row[key] for row in peak_rows], 8.0)
+            if value is None:
+                raise MeasureError("mode %d does not span 8 dBm out" % mode)
+            worst_at_8dbm.append(value)
+
+        safe = [level for level, row in zip(DRIVE_LEVELS, peak_rows)
+                if max(row.values()) <= RATED_V]
+        safe_levels.append(max(safe) if safe else None)
+
+    figures["pout_dbm"] = figures["m6_pout_dbm"]
+    figures["stress_8dbm_v"] = max(worst_at_8dbm)
+    if all(level is not None for level in safe_levels):
+        figures["pav_rated_dbm"] = float(min(safe_levels))
+    return figures
+
+
+POWER_LEVELS = [-24, -22, -20, -18, -17, -16, -15, -14, -13, -12, -11, -10,
+                -9, -8, -7, -6, -5, -4, -3, -2]
+
+
+def power_figures(levels, pout_dbm, pin_w, idd_a, vdd):
+    """Supply current at 8 dBm, 1-dB point and peak PAE of a rising sweep."""
+    gains = [out - level for out, level in zip(pout_dbm, levels)]
+    small_signal = gains[0]
+
+    idd_8 = interpolate_at(pout_dbm, idd_a, 8.0)
+    if idd_8 is None:
+        raise MeasureError("the sweep does not span 8 dBm out")
+
+    p1db = None
+    for index in range(1, len(gains)):
+        if gains[index] <= small_signal - 1.0:
+            before, after = gains[index - 1], gains[index]
+            share = (before - (small_signal - 1.0)) / (before - after)
+            p1db = pout_dbm[index - 1] + share * (pout_dbm[index] - pout_dbm[index - 1])
+            break
+    if p1db is None:
+        raise MeasureError("the sweep does not reach 1 dB of compression")
+
+    pae = [100.0 * (1e-3 * 10 ** (out / 10) - pin) / (vdd * idd)
+           for out, pin, idd in zip(pout_dbm, pin_w, idd_a)]
+    return {
+        "idd_ma": 1e3 * idd_8,
+        "p1db_dbm": p1db,
+        "pae_peak_pct": max(pae),
+        "gain_ss_db": small_signal,
+    }
+
+
+def measure_power(folder, vdd):
+    pout, pin, idd = [], [], []
+    for level in POWER_LEVELS:
+        table = read_table(os.path.join(folder, "power_pav%d.dat" % level),
+                           ["src", "rf_in", "rf_out", "idd"])
+        time = table["scale"]
+        pout.append(dbm(fundamental(time, table["rf_out"])))
+        delivered = (table["src"] - table["rf_in"]) / R0 * table["rf_in"]
+        pin.append(window_mean(time, delivered))
+        idd.append(window_mean(time, table["idd"]))
+    return power_figures(POWER_LEVELS, pout, pin, idd, vdd)
+
+
+# ============================================================================
+# Command line
+# ============================================================================
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="Figures of a step PA bench")
+    parser.add_argument("bench", choices=["gain", "stability", "wake", "drive", "power"])
+    parser.add_argument("--dir", default=os.environ.get("SIGNOFF_DIR"))
+    parser.add_argument("--vdd", type=float, default=None)
+    args = parser.parse_args(argv)
+    try:
+        if not args.dir:
+            raise MeasureError("no run folder (SIGNOFF_DIR or --dir)")
+        if args.bench == "power":
+            vdd = args.vdd
+            if vdd is None:
+                if "SIGNOFF_VDD" not in os.environ:
+                    raise MeasureError("no supply voltage (SIGNOFF_VDD or --vdd)")
+                vdd = float(os.environ["SIGNOFF_VDD"])
+            figures = measure_power(args.dir, vdd)
+        else:
+            figures = {"gain": measure_gain, "stability": measure_stability,
+                       "wake": measure_wake, "drive": measure_drive}[args.bench](args.dir)
+    except (MeasureError, ValueError) as error:
+        print("measure.py %s: %s" % (args.bench, error), file=sys.stderr)
+        return 1
+    for name, value in figures.items():
+        if not math.isfinite(value):
+            print("measure.py %s: %s is not finite" % (args.bench, name), file=sys.stderr)
+            return 1
+        print("%s = %.6g" % (name, value))
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

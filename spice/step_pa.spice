@@ -1,0 +1,26 @@
+* ----------------------------------------------------------------------------
+* step_pa.spice    Top level of the 2.44 GHz step PA
+* ----------------------------------------------------------------------------
+
+.subckt step_pa rf_in rf_out vdd vdd_drv vdd_pa vss iref enable gain0 gain1 gain2
+
+* Control and bias
+Xctl   enable gain0 gain1 gain2 seg_on0 seg_on1 seg_on2 en en_b vdd vss gain_ctrl
+Xbias  iref en en_b vb_drv vb_ps vpark vdd vss bias_gen
+
+* Signal path
+Xin    rf_in g vss input_match
+Xdrv   g d vb_drv vpark seg_on0 seg_on1 seg_on2 vdd vss driver_array
+Xis    d p vdd_drv vb_ps vss interstage_match
+Xps    p en out vss power_stage
+Xout   out rf_out vdd_pa vss output_match
+
+* Pin pull-downs
+* Long and narrow, so a pin driven high costs only a few microamps from
+* its driver, and a floating enable reads as sleep.
+XMpd0  enable vdd vss vss sky130_fd_pr__nfet_01v8 L=8 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMpd1  gain0  vdd vss vss sky130_fd_pr__nfet_01v8 L=8 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMpd2  gain1  vdd vss vss sky130_fd_pr__nfet_01v8 L=8 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMpd3  gain2  vdd vss vss sky130_fd_pr__nfet_01v8 L=8 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
+.ends step_pa

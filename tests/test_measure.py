@@ -1,0 +1,271 @@
+# ----------------------------------------------------------------------------
+# test_measure.py    Unit tests of the bench measurements
+# ----------------------------------------------------------------------------
+
+import io
+import math
+import os
+import sys
+import tempfile
+import unittest
+from contextlib import redirect_stderr, redirect_stdout
+
+import numpy as np
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+sys.path.insert(0, os.path.join(ROOT, "benches"))
+
+import measure  # noqa: E402
+
+CASES = os.path.join(ROOT, "tests", "cases", "measure")
+F0 = measure.F0
+
+
+def write_table(folder, name, columns):
+    names = list(columns)
+    rows = zip(*[columns[key] for key in names])
+    with open(os.path.join(folder, name), "w") as handle:
+        handle.write(" ".join(names) + "\n")
+        for row in rows:
+            handle.write(" ".join("%.12e" % value for value in row) + "\n")
+
+
+def sine_record(amplitude, offset=0.0, cycles=20, phase=0.3):
+    time = np.linspace(0.0, cycles / F0, 200 * cycles + 1)
+    return time, offset + amplitude * np.sin(2 * np.pi * F0 * time + phase)
+
+
+# ============================================================================
+# Two-port figures
+# ============================================================================
+
+class TwoPortTest(unittest.TestCase):
+
+    def test_matched_attenuator_mu(self):
+        # A matched 6 dB pad: S11 = S22 = 0, S21 = S12 = 0.5, so mu = 1/0.25
+        mu = measure.rollett_mu(np.array([0j]), np.array([0.5 + 0j]),
+                                np.array([0.5 + 0j]), np.array([0j]))
+        self.assertAlmostEqual(float(mu[0]), 4.0, places=9)
+
+    def test_reflective_input_mu(self):
+        # Unilateral, S11 = 0.6, S22 = 0.8: mu = (1 - 0.36) / (0.8 * (1 - 0.36))
+        mu = measure.rollett_mu(np.array([0.6 + 0j]), np.array([0j]),
+                                np.array([3 + 0j]), np.array([0.8 + 0j]))
+        self.assertAlmostEqual(float(mu[0]), 1.25, places=9)
+
+    def test_active_output_mu_below_one(self):
+        mu = measure.rollett_mu(np.array([0.2 + 0j]), np.array([0j]),
+                                np.array([3 + 0j]), np.array([1.1 + 0j]))
+        self.assertLess(float(mu[0]), 1.0)
+
+    def test_gain_figures(self):
+        s21 = {1: 5.0, 2: 10.0, 3: 13.0, 4: 12.5, 5: 15.0, 6: 17.0, 7: 18.0}
+        s11 = {1: -20.0, 2: -9.0, 3: -15.0, 4: -15.0, 5: -15.0, 6: -15.0, 7: -30.0}
+        figures = measure.gain_figures(s21, s11)
+        self.assertAlmostEqual(figures["s21_top_db"], 18.0)
+        self.assertAlmostEqual(figures["span_db"], 13.0)
+        # least step: mode 3 (code 4, 12.5 dB) up to mode 4 (15 dB) is 2.5,
+        # mode 5 to mode 6 is 1.0
+        self.assertAlmostEqual(figures["min_step_db"], 1.0)
+        self.assertAlmostEqual(figures["s11_worst_db"], -9.0)
+
+    def test_gain_step_through_either_mode3_code(self):
+        # code 3 below code 2 is a falling step whichever order it is found in
+        s21 = {1: 5.0, 2: 10.0, 3: 9.0, 4: 12.0, 5: 15.0, 6: 17.0, 7: 19.0}
+        self.assertAlmostEqual(measure.gain_figures(s21, dict.fromkeys(s21, -20.0))["min_step_db"], -1.0)
+        s21.update({3: 12.0, 4: 9.0})
+        self.assertAlmostEqual(measure.gain_figures(s21, dict.fromkeys(s21, -20.0))["min_step_db"], -1.0)
+
+    def test_gain_missing_code(self):
+        with self.assertRaises(measure.MeasureError):
+            measure.gain_figures({1: 1.0, 7: 2.0}, {1: -9.0, 7: -9.0})
+
+
+# ============================================================================
+# Waveforms
+# ============================================================================
+
+class WaveformTest(unittest.TestCase):
+
+    def test_fundamental_amplitude(self):
+        time, value = sine_record(0.8, offset=1.8)
+        self.assertAlmostEqual(measure.fundamental(time, value), 0.8, places=3)
+
+    def test_fundamental_ignores_harmonic(self):
+        time, value = sine_record(0.5)
+        value = value + 0.2 * np.sin(2 * np.pi * 2 * F0 * time)
+        self.assertAlmostEqual(measure.fundamental(time, value), 0.5, places=3)
+
+    def test_dbm_of_8dbm_sine(self):
+        amplitude = math.sqrt(2 * 50 * 10 ** 0.8 * 1e-3)
+        self.assertAlmostEqual(measure.dbm(amplitude), 8.0, places=9)
+
+    def test_settle_rising_step(self):
+        time = np.linspace(0, 1e-6, 10001)
+        edge, tau = 100e-9, 20e-9
+        value = np.where(time < edge, 0.0, 1e-3 * (1 - np.exp(-(time - edge) / tau)))
+        # 5% band of a single pole is reached after ln(20) time constants
+        self.assertAlmostEqual(measure.settle_time(time, value, edge),
+                               tau * math.log(20), delta=0.3e-9)
+
+    def test_settle_overshoot_counts_last_excursion(self):
+        time = np.linspace(0, 1e-6, 10001)
+        value = np.full_like(time, 1e-3)
+        value[(time > 150e-9) & (time < 300e-9)] = 1.2e-3
+        self.assertAlmostEqual(measure.settle_time(time, value, 100e-9), 200e-9, delta=0.2e-9)
+
+    def test_settle_fails_unsettled(self):
+        time = np.linspace(0, 1e-6, 10001)
+        value = 1e-3 * (1 + 0.2 * np.sin(2 * np.pi * 5e6 * time))
+        with self.assertRaises(measure.MeasureError):
+            measure.settle_time(time, value, 100e-9)
+
+    def test_settle_fails_on_zero_final(self):
+        time = np.linspace(0, 1e-6, 101)
+        with self.assertRaises(measure.MeasureError):
+            measure.settle_time(time, np.zeros_like(time), 100e-9)
+
+    def test_interpolate_outside_range(self):
+        self.assertIsNone(measure.interpolate_at([1, 2], [3, 4], 5))
+        self.assertAlmostEqual(measure.interpolate_at([1, 3], [10, 30], 2), 20)
+        with self.assertRaises(measure.MeasureError):
+            measure.interpolate_at([3, 1], [10, 30], 2)
+
+
+# ============================================================================
+# Device voltages
+# ============================================================================
+
+class PeakTest(unittest.TestCase):
+
+    def test_classes_of_code6(self):
+        classes = measure.device_classes(6)
+        self.assertEqual(classes["drv_cas_off"], [("cg0", "d", "x0")])
+        self.assertEqual(len(classes["drv_cas_on"]), 2)
+
+    def test_peaks_pick_the_worst_device(self):
+        time = np.linspace(0, 1e-9, 11)
+        table = {name: np.zeros_like(time) for name in measure.DRIVE_NETS}
+        table["d"] = np.full_like(time, 2.3)
+        table["x0"] = np.full_like(time, 0.3)
+        table["x1"] = np.full_like(time, 0.9)
+        table["x2"] = np.full_like(time, 1.0)
+        table["cg0"] = np.full_like(time, 0.5)
+        table["cg1"] = table["cg2"] = np.full_like(time, 1.8)
+        peaks = measure.class_peaks(table, 6)
+        self.assertAlmostEqual(peaks["drv_cas_off_vds"], 2.0)
+        self.assertAlmostEqual(peaks["drv_cas_off_vgd"], 1.8)
+        self.assertAlmostEqual(peaks["drv_cas_on_vds"], 1.4)
+        # the same nets in the other order must give the same worst
+        table["x1"], table["x2"] = table["x2"], table["x1"]
+        self.assertAlmostEqual(measure.class_peaks(table, 6)["drv_cas_on_vds"], 1.4)
+
+
+# ============================================================================
+# Power sweep
+# ============================================================================
+
+class PowerTest(unittest.TestCase):
+
+    def sweep(self):
+        levels = [-20, -15, -10, -5, 0]
+        pout = [0.0, 5.0, 9.5, 12.0, 13.0]
+        pin = [1e-3 * 10 ** (level / 10) for level in levels]
+        idd = [0.010, 0.012, 0.016, 0.020, 0.022]
+        return levels, pout, pin, idd
+
+    def test_power_figures(self):
+        levels, pout, pin, idd = self.sweep()
+        figures = measure.power_figures(levels, pout, pin, idd, 1.8)
+        # 8 dBm lies 3/4.5 of the way from 5 to 9.5 dBm
+        self.assertAlmostEqual(figures["idd_ma"], 12 + 4 * 3 / 4.5, places=6)
+        # gain 20, 20, 19.5, 17: the 19 dB crossing is 0.2 of the way from 9.5 to 12 dBm
+        self.assertAlmostEqual(figures["p1db_dbm"], 10.0, places=6)
+        best = max(100 * (1e-3 * 10 ** (out / 10) - p) / (1.8 * i)
+                   for out, p, i in zip(pout, pin, idd))
+        self.assertAlmostEqual(figures["pae_peak_pct"], best, places=9)
+
+    def test_power_sweep_short_of_8dbm(self):
+        levels, pout, pin, idd = self.sweep()
+        with self.assertRaises(measure.MeasureError):
+            measure.power_figures(levels, [p - 6 for p in pout], pin, idd, 1.8)
+
+
+# ============================================================================
+# Files
+# ============================================================================
+
+class FileTest(unittest.TestCase):
+
+    def setUp(self):
+        self.work = tempfile.TemporaryDirectory()
+
+    def tearDown(self):
+        self.work.cleanup()
+
+    def run_main(self, bench):
+        out, err = io.StringIO(), io.StringIO()
+        with redirect_stdout(out), redirect_stderr(err):
+            status = measure.main([bench, "--dir", self.work.name])
+        return status, out.getvalue(), err.getvalue()
+
+    def write_gain(self):
+        for code in measure.CODES:
+            gain = 10 ** ((4 + 2 * code) / 20)
+            write_table(self.work.name, "gain_code%d.dat" % code,
+                        {"frequency": [F0], "s21r": [gain], "s21i": [0.0],
+                         "s11r": [0.1], "s11i": [0.0]})
+
+    def test_gain_bench_prints_figures(self):
+        self.write_gain()
+        status, out, _ = self.run_main("gain")
+        self.assertEqual(status, 0)
+        self.assertIn("s21_top_db = 18\n", out)
+        self.assertIn("span_db = 12\n", out)
+        # codes 3 and 4 are equal, so the least step is mode 2 to mode 3
+        self.assertIn("min_step_db = 2\n", out)
+
+    def test_missing_file_fails(self):
+        self.write_gain()
+        os.remove(os.path.join(self.work.name, "gain_code5.dat"))
+        status, out, err = self.run_main("gain")
+        self.assertEqual(status, 1)
+        self.assertEqual(out, "")
+        self.assertIn("missing data file", err)
+
+    def test_garbled_file_fails(self):
+        self.write_gain()
+        with open(os.path.join(CASES, "garbled.dat")) as source:
+            text = source.read()
+        with open(os.path.join(self.work.name, "gain_code3.dat"), "w") as target:
+            target.write(text)
+        status, out, err = self.run_main("gain")
+        self.assertEqual(status, 1)
+        self.assertEqual(out, "")
+
+    def test_missing_column_fails(self):
+        self.write_gain()
+        write_table(self.work.name, "gain_code2.dat",
+                    {"frequency": [F0], "s21r": [1.0], "s21i": [0.0]})
+        status, _, err = self.run_main("gain")
+        self.assertEqual(status, 1)
+        self.assertIn("column s11r missing", err)
+
+    def test_wake_bench(self):
+        time = np.linspace(0, 1.2e-6, 12001)
+        edge = measure.WAKE_EDGE
+        for code, tau in ((7, 30e-9), (1, 20e-9)):
+            rise = np.where(time < edge, 0.0, 1 - np.exp(-(time - edge) / tau))
+            write_table(self.work.name, "wake_code%d.dat" % code,
+                        {"time": time, "idd": 1e-4 * rise + 1e-7, "idrv": 5e-3 * rise,
+                         "ipa": 8e-3 * rise, "iref": np.full_like(time, 2e-8)})
+        status, out, _ = self.run_main("wake")
+        self.assertEqual(status, 0)
+        figures = dict(line.split(" = ") for line in out.splitlines())
+        self.assertAlmostEqual(float(figures["settle_ns"]), 30 * math.log(20), delta=0.3)
+        self.assertAlmostEqual(float(figures["settle_drv_bottom_ns"]), 20 * math.log(20), delta=0.3)
+        self.assertAlmostEqual(float(figures["standby_ua"]), 0.12, places=6)
+
+
+if __name__ == "__main__":
+    unittest.main()
