@@ -278,11 +278,10 @@ def measure_drive(folder):
         for key, value in peak_rows[-1].items():
             figures["m%d_%s_v" % (mode, key)] = value
 
-        # Peaks at 8 dBm out, interpolated along the sweep
+        # Peaks at 8 dBm out, interpolated along the sweep. A mode whose
+        # sweep misses 8 dBm leaves the figure unprinted, so its row fails.
         for key in peak_rows[0]:
             value = interpolate_at(outputs, [row[key] for row in peak_rows], 8.0)
-            if value is None:
-                raise MeasureError("mode %d does not span 8 dBm out" % mode)
             worst_at_8dbm.append(value)
 
         safe = [level for level, row in zip(DRIVE_LEVELS, peak_rows)
@@ -290,7 +289,8 @@ def measure_drive(folder):
         safe_levels.append(max(safe) if safe else None)
 
     figures["pout_dbm"] = figures["m6_pout_dbm"]
-    figures["stress_8dbm_v"] = max(worst_at_8dbm)
+    if None not in worst_at_8dbm:
+        figures["stress_8dbm_v"] = max(worst_at_8dbm)
     if all(level is not None for level in safe_levels):
         figures["pav_rated_dbm"] = float(min(safe_levels))
     return figures

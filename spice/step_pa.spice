@@ -6,11 +6,11 @@
 
 * Control and bias
 Xctl   enable gain0 gain1 gain2 seg_on0 seg_on1 seg_on2 en en_b vdd vss gain_ctrl
-Xbias  iref en en_b vb_drv vb_ps vpark vdd vss bias_gen
+Xbias  iref en en_b pb_drv vb_ps vpark vdd vss bias_gen
 
 * Signal path
 Xin    rf_in g vss input_match
-Xdrv   g d vb_drv vpark seg_on0 seg_on1 seg_on2 vdd vss driver_array
+Xdrv   g d pb_drv vpark seg_on0 seg_on1 seg_on2 vdd vss driver_array
 Xis    d p vdd_drv vb_ps vss interstage_match
 Xps    p en out vss power_stage
 Xout   out rf_out vdd_pa vss output_match

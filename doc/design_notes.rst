@@ -1,0 +1,66 @@
+.. ---------------------------------------------------------------------------
+.. design_notes.rst    Design failures of the step PA, causes and fixes
+.. ---------------------------------------------------------------------------
+
+=====================================
+Step PA design notes
+=====================================
+
+Each note below is a failure met while the first-cut transistors were
+sized, with its cause and its fix. Figures are from the schematic at tt
+unless a note says otherwise, run with ``signoff sim`` on the bench named.
+
+1. Power stage knee
+===================
+
+The first power stage (160 um devices, stack gate held at RF ground)
+compressed by 1 dB near 5.5 dBm out in a 50 ohm power sweep. The mid node
+fell to 0.4 V at the current peak, because the top device needed 1.2 V of
+gate-source voltage there, and the bottom device entered triode. Widening
+both devices to 480 um (bottom) and 720 um (top) lowered the peak
+gate-source voltages, and the 1-dB point moved to 7.8 dBm (power bench).
+This is still short of the compression row at ss_hot, so the model's fit
+will show the gap (section 6).
+
+2. Drive leaves no room for a wide top device
+=============================================
+
+With the top device three times wider than the stack gate capacitor could
+hold, the stack gate followed most of the drain swing (1.3 V to 2.3 V at
+-5 dBm in). This shares the swing as intended, but it also lowers the mid
+node at the trough. The 0.45 pF stack gate capacitor was kept, because the
+drive bench shows the two devices within 1.6 V of each other at -3 dBm in.
+
+3. Stability at 0.1 GHz
+=======================
+
+Rollett mu was 1.003 at 0.1 GHz in every code. Below the band the 3.2 pF
+output coupling capacitor isolates rf_out from every loss, so S22 tends to
+one and mu to one. A 2 kohm bleed resistor from rf_out to vss costs about
+0.1 dB and raises mu to 1.05 there (stability bench).
+
+4. Interstage divider
+=====================
+
+The plan expected the interstage to step the voltage up to the power stage
+gate. With a shunt coil at the driver drain and a series coupling
+capacitor, the network is a capacitive divider, and a 1.8 pF capacitor lost
+2.4 dB into the first power stage. The coupling capacitor is now 3.2 pF,
+about four times the 480 um gate, and the coil was lowered to 10 nH to
+resonate the larger load.
+
+5. Replica density
+==================
+
+A single 2 um finger draws about 20% less current at the same gate voltage
+than a multi-finger device of 2 um fingers (1 um fingers differ far more,
+so every RF device uses 2 um fingers). The replicas in bias_gen are single
+2 um fingers, so their mirror currents were trimmed at tt to give 0.8 mA a
+driver unit and 8 mA in the power stage. The offset tracks over corners
+only as far as the wake and gain benches show.
+
+6. Open
+=======
+
+The 1-dB point of 7.8 dBm at tt leaves no margin for the compression row
+at ss_hot. It is listed in ``signoff/pending`` until the model is fitted.

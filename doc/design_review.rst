@@ -1,0 +1,115 @@
+.. ---------------------------------------------------------------------------
+.. design_review.rst    Review findings of the step PA plan
+.. ---------------------------------------------------------------------------
+
+=====================================
+Step PA design review
+=====================================
+
+1. Findings
+===========
+
+The plan was reviewed before design work by reviewers who had only the
+specification and the plan, and it was fixed before any block was drawn.
+A second reading of the plan and the specification added R8. The table
+below keeps each finding with its failing case, its severity, the fix and
+the test or run that covers it. A cover that names a later part is not yet
+in place, and its part stands in ``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 27 25
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - Mode 5 at ff_cold, 8 dBm. The off segment's cascode gate at vss
+       sees 2.5 V gate-drain (about 3 V at -3 dBm input).
+     - high
+     - Off cascode gates rest at vpark, driver drain swing under 0.4 V peak
+       at the 1-dB point, every device budgeted within 1.98 V at 8 dBm.
+     - drive bench, modes 6 and 5, every corner (peaks of every device
+       class at -3 dBm, ``pav_rated_dbm``), and the ``device_stress`` row.
+   * - R2
+     - ss_hot, 1.62 V. Choke drop, choke loss and a Rapp knee of p = 2 put
+       the 1-dB point near 7.7 dBm, and a model without the driver's own
+       compression could pass while the circuit fails.
+     - high
+     - 50 ohm drain load, swing budget with every loss, model as a cascade
+       of two Rapp curves fitted to loaded blocks.
+     - power bench at tt (``p1db_dbm``) now. The compression row on the
+       model and the ss_hot transistor sweep come with the model.
+   * - R3
+     - Gain change 011 to 100 with 1 ns of skew reads 000 and, with the
+       bias gated by the code, puts the PA to sleep mid-packet.
+     - medium
+     - Bias and stack gate follow the enable alone. Code 000 only mutes the
+       segments.
+     - ``rtl/gain_ctrl.sv`` (``en`` and ``en_b`` depend on ``enable``
+       only). The logic bench check and the code-change transient come
+       with the logic bench.
+   * - R4
+     - ss_cold wake-up. Slew of reference-fed nodes and two-pole settling
+       to 1% of gate voltage exceed 500 ns at 50 ns a node.
+     - high
+     - Budget slew plus settling, no decoupling on reference-fed nodes,
+       time constants under 40 ns a chain.
+     - wake bench at every corner, with each stage's settling time.
+   * - R5
+     - Drive row at 1.98 V with the stack gate decoupled. The top device
+       sees about 2.4 V drain-source and the bottom one 1.2 V.
+     - medium
+     - Finite stack gate capacitor (0.45 pF) so the gate follows the drain.
+     - drive bench peaks at every corner and the ``device_stress`` row.
+   * - R6
+     - No configuration holds the drawn driver array to DRC and LVS.
+     - high
+     - ``signoff/driver_array.toml`` of kind analog with the layout.
+     - comes with the layout (pending).
+   * - R7
+     - Benches and faults exceed the CPU budget.
+     - medium
+     - Single-frequency gain bench carries mismatch and the step fault,
+       stability is its own bench, budget 70 CPU minutes.
+     - wall time of each CI run, stated with each landing.
+   * - R8
+     - Code 110 at 1.98 V and 8 dBm. Segment 0 is off with its cascode
+       gate at vpark, but its input device shares the common gate bias and
+       pulls the cascode source to about 0 V. The cascode drain rides the
+       common drain at vdd_drv plus the driver swing, so its drain-source
+       voltage exceeds 1.98 V whatever vpark is. No row limited the peaks
+       at 8 dBm.
+     - high
+     - Each segment's input gate is coupled by its own MIM capacitor and
+       biased through a gate that passes vb_drv when on and vss when off.
+       A small clamp holds the off segment's cascode source at vpark. The
+       stress at 8 dBm is a row of the project.
+     - drive bench (``m5_drv_cas_off_vds_v``) and the ``device_stress``
+       row at ff_hot and ff_cold.
+
+2. Architecture changes
+=======================
+
+The fix of R8 moves the driver's gate bias from input_match into
+driver_array. The input network keeps its series coil and shunt MIM
+capacitor, and its gate bias resistor becomes a 200 ohm shunt that sets the
+real part of the input. The off state of a segment is now defined by three
+devices instead of one (cascode gate at vpark, input gate at vss, cascode
+source clamped to vpark).
+
+A second change was found in design. A shunt coil at the driver drain with
+a series coupling capacitor forms a capacitive divider to the power stage
+gate, so the interstage cannot step the voltage up as the plan assumed. The
+coupling capacitor was made about four times the power stage input, so the
+divider loses about 1 dB, and the driver drain swing is checked by the
+drive bench.
+
+3. Suspected and not shown
+==========================
+
+A floating enable at power-up had no defined level. The enable and gain
+pins now have weak long-channel pull-downs, so a floating enable reads as
+sleep. No row covers it.
