@@ -59,7 +59,26 @@ so every RF device uses 2 um fingers). The replicas in bias_gen are single
 driver unit and 8 mA in the power stage. The offset tracks over corners
 only as far as the wake and gain benches show.
 
-6. Open
+6. Segment bias pass gate at ss_cold
+====================================
+
+The first per-segment bias passed vb_drv to each segment through a
+transmission gate. At ss_cold and 1.62 V neither half of the gate conducts
+at about 0.95 V, so the segment gates charged through leakage and the
+driver current crept up over 900 ns (wake bench, ss_cold). Each segment now
+has its own pmos mirror branch from ``pb_drv``, switched at its source by a
+pmos whose gate swings the full supply, and its own single-finger replica.
+The wake-up at ss_cold fell to 108 ns.
+
+7. Reference switch at ss_cold
+==============================
+
+With a 2 um reference switch the iref pin rose to 1.58 V at ss_cold, the
+bench source ran out of compliance and every bias fell to a quarter, so
+S21 in the top mode was 10.9 dB (gain bench, ss_cold). The switch is now
+20 um and the reference diode 8 um, and S21 at ss_cold is 22.2 dB.
+
+8. Open
 =======
 
 The 1-dB point of 7.8 dBm at tt leaves no margin for the compression row

@@ -84,7 +84,7 @@ in place, and its part stands in ``signoff/pending``.
        at 8 dBm.
      - high
      - Each segment's input gate is coupled by its own MIM capacitor and
-       biased through a gate that passes vb_drv when on and vss when off.
+       biased from its own switched replica, which sits at vss when off.
        A small clamp holds the off segment's cascode source at vpark. The
        stress at 8 dBm is a row of the project.
      - drive bench (``m5_drv_cas_off_vds_v``) and the ``device_stress``
@@ -94,7 +94,9 @@ in place, and its part stands in ``signoff/pending``.
 =======================
 
 The fix of R8 moves the driver's gate bias from input_match into
-driver_array. The input network keeps its series coil and shunt MIM
+driver_array. No pass gate passes a mid-rail bias at 1.62 V and -40 C, so
+bias_gen now exports its pmos mirror gate ``pb_drv`` in place of vb_drv,
+and each segment has its own switched mirror branch and replica device. The input network keeps its series coil and shunt MIM
 capacitor, and its gate bias resistor becomes a 200 ohm shunt that sets the
 real part of the input. The off state of a segment is now defined by three
 devices instead of one (cascode gate at vpark, input gate at vss, cascode
