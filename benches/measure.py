@@ -300,8 +300,8 @@ POWER_LEVELS = [-24, -22, -20, -18, -17, -16, -15, -14, -13, -12, -11, -10,
                 -9, -8, -7, -6, -5, -4, -3, -2]
 
 
-def power_figures(levels, pout_dbm, pin_w, idd_a, vdd):
-    """Supply current at 8 dBm, 1-dB point and peak PAE of a rising sweep."""
+def power_figures(levels, pout_dbm, pin_w, idd_a, vdd, swing_v):
+    """Supply current at 8 dBm, 1-dB point, driver swing there and peak PAE."""
     gains = [out - level for out, level in zip(pout_dbm, levels)]
     small_signal = gains[0]
 
@@ -324,22 +324,25 @@ def power_figures(levels, pout_dbm, pin_w, idd_a, vdd):
     return {
         "idd_ma": 1e3 * idd_8,
         "p1db_dbm": p1db,
+        "drv_swing_p1db_v": interpolate_at(pout_dbm, swing_v, p1db),
         "pae_peak_pct": max(pae),
         "gain_ss_db": small_signal,
     }
 
 
 def measure_power(folder, vdd):
-    pout, pin, idd = [], [], []
+    pout, pin, idd, swing = [], [], [], []
     for level in POWER_LEVELS:
         table = read_table(os.path.join(folder, "power_pav%d.dat" % level),
-                           ["src", "rf_in", "rf_out", "idd"])
+                           ["src", "rf_in", "rf_out", "d", "idd"])
         time = table["scale"]
         pout.append(dbm(fundamental(time, table["rf_out"])))
+        drain = table["d"]
+        swing.append(float(np.max(np.abs(drain - window_mean(time, drain)))))
         delivered = (table["src"] - table["rf_in"]) / R0 * table["rf_in"]
         pin.append(window_mean(time, delivered))
         idd.append(window_mean(time, table["idd"]))
-    return power_figures(POWER_LEVELS, pout, pin, idd, vdd)
+    return power_figures(POWER_LEVELS, pout, pin, idd, vdd, swing)
 
 
 # ============================================================================

@@ -19,7 +19,7 @@ Rload  rf_out 0 50
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-save v(src) v(rf_in) v(rf_out) i(vdd) i(vdrv) i(vpa) i(viref)
+save v(src) v(rf_in) v(rf_out) v(xdut.d) i(vdd) i(vdrv) i(vpa) i(viref)
 foreach pav -24 -22 -20 -18 -17 -16 -15 -14 -13 -12 -11 -10 -9 -8 -7 -6 -5 -4 -3 -2
   alterparam pav = $pav
   reset
@@ -27,8 +27,9 @@ foreach pav -24 -22 -20 -18 -17 -16 -15 -14 -13 -12 -11 -10 -9 -8 -7 -6 -5 -4 -3
   let src = v(src)
   let rf_in = v(rf_in)
   let rf_out = v(rf_out)
+  let d = v(xdut.d)
   let idd = -i(vdd) - i(vdrv) - i(vpa) + i(viref)
-  wrdata power_pav{$pav}.dat src rf_in rf_out idd
+  wrdata power_pav{$pav}.dat src rf_in rf_out d idd
 end
 .endc
 .end

@@ -81,5 +81,9 @@ S21 in the top mode was 10.9 dB (gain bench, ss_cold). The switch is now
 8. Open
 =======
 
-The 1-dB point of 7.8 dBm at tt leaves no margin for the compression row
-at ss_hot. It is listed in ``signoff/pending`` until the model is fitted.
+The transistor 1-dB point is 7.9 dBm at tt (power bench) and 6.6 dBm at
+ss_hot (``make record-power-ss_hot``), against the compression row's 8 dBm
+at ss_hot. The driver drain swing at the 1-dB point is 0.33 V peak at both
+corners, within its 0.4 V budget, so the power stack's knee sets the
+compression. The row is judged on the model, which is not built yet, and
+stands in ``signoff/pending`` with this figure.

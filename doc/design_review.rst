@@ -40,8 +40,9 @@ in place, and its part stands in ``signoff/pending``.
      - high
      - 50 ohm drain load, swing budget with every loss, model as a cascade
        of two Rapp curves fitted to loaded blocks.
-     - power bench at tt (``p1db_dbm``) now. The compression row on the
-       model and the ss_hot transistor sweep come with the model.
+     - power bench at tt (``p1db_dbm``, ``drv_swing_p1db_v``) and the
+       ss_hot transistor sweep (``make record-power-ss_hot``). The
+       compression row on the model comes with the model.
    * - R3
      - Gain change 011 to 100 with 1 ns of skew reads 000 and, with the
        bias gated by the code, puts the PA to sleep mid-packet.
@@ -81,7 +82,10 @@ in place, and its part stands in ``signoff/pending``.
        pulls the cascode source to about 0 V. The cascode drain rides the
        common drain at vdd_drv plus the driver swing, so its drain-source
        voltage exceeds 1.98 V whatever vpark is. No row limited the peaks
-       at 8 dBm.
+       at 8 dBm. A one-off run of this driver (segment 0 biased with the
+       others, its cascode gate low) at ff_cold in mode 5 held the cascode
+       source at 0 V and gave 2.05 V drain-source at 3.5 dBm out and
+       2.10 V at 6.1 dBm, so the case held.
      - high
      - Each segment's input gate is coupled by its own MIM capacitor and
        biased from its own switched replica, which sits at vss when off.

@@ -172,23 +172,26 @@ class PowerTest(unittest.TestCase):
         pout = [0.0, 5.0, 9.5, 12.0, 13.0]
         pin = [1e-3 * 10 ** (level / 10) for level in levels]
         idd = [0.010, 0.012, 0.016, 0.020, 0.022]
-        return levels, pout, pin, idd
+        swing = [0.05, 0.1, 0.3, 0.5, 0.6]
+        return levels, pout, pin, idd, swing
 
     def test_power_figures(self):
-        levels, pout, pin, idd = self.sweep()
-        figures = measure.power_figures(levels, pout, pin, idd, 1.8)
+        levels, pout, pin, idd, swing = self.sweep()
+        figures = measure.power_figures(levels, pout, pin, idd, 1.8, swing)
         # 8 dBm lies 3/4.5 of the way from 5 to 9.5 dBm
         self.assertAlmostEqual(figures["idd_ma"], 12 + 4 * 3 / 4.5, places=6)
         # gain 20, 20, 19.5, 17: the 19 dB crossing is 0.2 of the way from 9.5 to 12 dBm
         self.assertAlmostEqual(figures["p1db_dbm"], 10.0, places=6)
+        # the driver swing is read at the 1-dB point, 0.2 of the way to 12 dBm
+        self.assertAlmostEqual(figures["drv_swing_p1db_v"], 0.34, places=6)
         best = max(100 * (1e-3 * 10 ** (out / 10) - p) / (1.8 * i)
                    for out, p, i in zip(pout, pin, idd))
         self.assertAlmostEqual(figures["pae_peak_pct"], best, places=9)
 
     def test_power_sweep_short_of_8dbm(self):
-        levels, pout, pin, idd = self.sweep()
+        levels, pout, pin, idd, swing = self.sweep()
         with self.assertRaises(measure.MeasureError):
-            measure.power_figures(levels, [p - 6 for p in pout], pin, idd, 1.8)
+            measure.power_figures(levels, [p - 6 for p in pout], pin, idd, 1.8, swing)
 
 
 # ============================================================================

@@ -88,7 +88,11 @@ signoff/step_pa.toml` of 2026-12-21 on this revision. The corners are tt
 | Model S21 error (dB) | <= 1 | pending | | | | |
 
 The power bench at tt also gives a small-signal gain of 21.8 dB and an
-output 1-dB point of 7.9 dBm on transistors. In modes 6 and 5 every device
+output 1-dB point of 7.9 dBm on transistors, with a driver drain swing of
+0.33 V peak at that point. The same sweep at ss_hot (`make
+record-power-ss_hot`, `doc/records/power_ss_hot.txt`, schematic) gives a
+1-dB point of 6.6 dBm, so the compression row is expected to miss once the
+model is fitted. In modes 6 and 5 every device
 stays within 1.98 V up to the highest swept input of -3 dBm at every
 corner (drive bench, `pav_rated_dbm`).
 
