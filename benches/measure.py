@@ -98,17 +98,20 @@ def gain_figures(s21_db, s11_db):
 # Waveform figures
 # ============================================================================
 
-def fundamental(time, value, frequency=F0, cycles=None):
-    """Peak amplitude at the frequency over whole cycles at the record's end."""
-    span = time[-1] - time[0]
-    available = int(math.floor(span * frequency + 1e-6))
-    if available < 1:
+def whole_cycles(time, value, frequency=F0):
+    """Times and values resampled over whole cycles at the record's end."""
+    count = int(math.floor((time[-1] - time[0]) * frequency + 1e-6))
+    if count < 1:
         raise MeasureError("record shorter than one cycle")
-    count = available if cycles is None else min(cycles, available)
     start = time[-1] - count / frequency
     points = 64 * count
     grid = start + (np.arange(points) + 0.5) * (count / frequency) / points
-    sample = np.interp(grid, time, value)
+    return grid, np.interp(grid, time, value)
+
+
+def fundamental(time, value, frequency=F0):
+    """Peak amplitude at the frequency over whole cycles at the record's end."""
+    grid, sample = whole_cycles(time, value, frequency)
     phase = 2.0 * np.pi * frequency * grid
     in_phase = 2.0 * np.mean(sample * np.cos(phase))
     quadrature = 2.0 * np.mean(sample * np.sin(phase))
@@ -117,13 +120,7 @@ def fundamental(time, value, frequency=F0, cycles=None):
 
 def window_mean(time, value, frequency=F0):
     """Mean over whole cycles at the record's end."""
-    count = int(math.floor((time[-1] - time[0]) * frequency + 1e-6))
-    if count < 1:
-        raise MeasureError("record shorter than one cycle")
-    start = time[-1] - count / frequency
-    points = 64 * count
-    grid = start + (np.arange(points) + 0.5) * (count / frequency) / points
-    return float(np.mean(np.interp(grid, time, value)))
+    return float(np.mean(whole_cycles(time, value, frequency)[1]))
 
 
 def dbm(amplitude, resistance=R0):

@@ -7,8 +7,11 @@ Step PA design notes
 =====================================
 
 Each note below is a failure met while the first-cut transistors were
-sized, with its cause and its fix. Figures are from the schematic at tt
-unless a note says otherwise, run with ``signoff sim`` on the bench named.
+sized, with its cause and its fix. Every figure is from the schematic at
+tt unless a note says otherwise. A figure followed by a bench name was run
+with ``signoff sim`` on that bench. The other figures in notes 1 to 4 come
+from one-off sizing decks, which drove the RF chain with ideal bias sources
+in place of bias_gen and gain_ctrl and are not kept in the project.
 
 1. Power stage knee
 ===================
@@ -18,7 +21,8 @@ compressed by 1 dB near 5.5 dBm out in a 50 ohm power sweep. The mid node
 fell to 0.4 V at the current peak, because the top device needed 1.2 V of
 gate-source voltage there, and the bottom device entered triode. Widening
 both devices to 480 um (bottom) and 720 um (top) lowered the peak
-gate-source voltages, and the 1-dB point moved to 7.8 dBm (power bench).
+gate-source voltages, and the 1-dB point moved to 7.8 dBm (power bench,
+with the first bias generator).
 This is still short of the compression row at ss_hot, so the model's fit
 will show the gap (section 6).
 
