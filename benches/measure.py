@@ -293,12 +293,18 @@ def measure_drive(folder):
     return figures
 
 
-POWER_LEVELS = [-24, -22, -20, -18, -17, -16, -15, -14, -13, -12, -11, -10,
-                -9, -8, -7, -6, -5, -4, -3, -2]
+POWER_LEVELS = [-40, -20, -18, -16, -15, -14, -13, -12, -11, -10, -9, -8,
+                -7, -6, -5, -4, -3, -2, -1]
+REFERENCE_BACKOFF_DB = 20.0
 
 
-def power_figures(levels, pout_dbm, pin_w, idd_a, vdd, swing_v):
-    """Supply current at 8 dBm, 1-dB point, driver swing there and peak PAE."""
+def power_figures(levels, pout_dbm, pin_w, idd_a, vdd, swing_v, s21_db=None):
+    """Supply current at 8 dBm, 1-dB point, driver swing there and peak PAE.
+
+    The reference gain is the one at the first level, which must lie at
+    least 20 dB of drive below the 1-dB point. With s21_db, the small-signal
+    S21 of the same circuit, the reference's error against it is printed.
+    """
     gains = [out - level for out, level in zip(pout_dbm, levels)]
     small_signal = gains[0]
 
@@ -316,15 +322,25 @@ def power_figures(levels, pout_dbm, pin_w, idd_a, vdd, swing_v):
     if p1db is None:
         raise MeasureError("the sweep does not reach 1 dB of compression")
 
+    # Drive at the 1-dB point, referred to the input
+    drive_p1db = p1db - (small_signal - 1.0)
+    if levels[0] > drive_p1db - REFERENCE_BACKOFF_DB:
+        raise MeasureError("reference drive %g dBm is less than %g dB below the 1-dB point"
+                           % (levels[0], REFERENCE_BACKOFF_DB))
+
     pae = [100.0 * (1e-3 * 10 ** (out / 10) - pin) / (vdd * idd)
            for out, pin, idd in zip(pout_dbm, pin_w, idd_a)]
-    return {
+    figures = {
         "idd_ma": 1e3 * idd_8,
         "p1db_dbm": p1db,
         "drv_swing_p1db_v": interpolate_at(pout_dbm, swing_v, p1db),
         "pae_peak_pct": max(pae),
         "gain_ss_db": small_signal,
     }
+    if s21_db is not None:
+        figures["s21_db"] = s21_db
+        figures["ref_error_db"] = abs(small_signal - s21_db)
+    return figures
 
 
 def measure_power(folder, vdd):
@@ -339,7 +355,11 @@ def measure_power(folder, vdd):
         delivered = (table["src"] - table["rf_in"]) / R0 * table["rf_in"]
         pin.append(window_mean(time, delivered))
         idd.append(window_mean(time, table["idd"]))
-    return power_figures(POWER_LEVELS, pout, pin, idd, vdd, swing)
+
+    # Transducer gain from the source voltage, 2 vout / vsrc
+    table = read_table(os.path.join(folder, "power_ac.dat"), ["outr", "outi"])
+    s21_db = float(db20(2.0 * complex(table["outr"][0], table["outi"][0])))
+    return power_figures(POWER_LEVELS, pout, pin, idd, vdd, swing, s21_db)
 
 
 # ============================================================================

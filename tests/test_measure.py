@@ -165,14 +165,25 @@ class PeakTest(unittest.TestCase):
 # Power sweep
 # ============================================================================
 
+def rapp_sweep(levels, gain_db, saturation_dbm, knee):
+    """Output power of a Rapp curve, with the exact 1-dB point."""
+    gain = 10 ** (gain_db / 20)
+    vsat = 10 ** (saturation_dbm / 20)
+    vin = 10 ** (np.asarray(levels, dtype=float) / 20)
+    vout = gain * vin / (1 + (gain * vin / vsat) ** (2 * knee)) ** (1 / (2 * knee))
+    ratio = (10 ** (2 * knee / 20) - 1) ** (1 / (2 * knee))
+    p1db = 20 * math.log10(ratio * vsat / 10 ** (1 / 20))
+    return list(20 * np.log10(vout)), p1db
+
+
 class PowerTest(unittest.TestCase):
 
     def sweep(self):
-        levels = [-20, -15, -10, -5, 0]
-        pout = [0.0, 5.0, 9.5, 12.0, 13.0]
+        levels = [-40, -20, -15, -10, -5, 0]
+        pout = [-20.0, 0.0, 5.0, 9.5, 12.0, 13.0]
         pin = [1e-3 * 10 ** (level / 10) for level in levels]
-        idd = [0.010, 0.012, 0.016, 0.020, 0.022]
-        swing = [0.05, 0.1, 0.3, 0.5, 0.6]
+        idd = [0.010, 0.010, 0.012, 0.016, 0.020, 0.022]
+        swing = [0.005, 0.05, 0.1, 0.3, 0.5, 0.6]
         return levels, pout, pin, idd, swing
 
     def test_power_figures(self):
@@ -192,6 +203,33 @@ class PowerTest(unittest.TestCase):
         levels, pout, pin, idd, swing = self.sweep()
         with self.assertRaises(measure.MeasureError):
             measure.power_figures(levels, [p - 6 for p in pout], pin, idd, 1.8, swing)
+
+    def test_rapp_curve_1db_point(self):
+        # A soft knee is already 0.1 dB compressed at -24 dBm, which reads
+        # the 1-dB point about 0.5 dB high with the reference taken there.
+        levels = [-40] + list(np.arange(-24.0, 0.01, 0.25))
+        pout, p1db = rapp_sweep(levels, 20.0, 12.0, 1.0)
+        self.assertGreater(20.0 - (pout[1] - levels[1]), 0.1)
+        flat = [0.0] * len(levels)
+        figures = measure.power_figures(levels, pout, flat, [0.02] * len(levels), 1.8,
+                                        flat, s21_db=20.0)
+        self.assertAlmostEqual(figures["p1db_dbm"], p1db, delta=0.02)
+        self.assertAlmostEqual(figures["gain_ss_db"], 20.0, delta=0.01)
+        self.assertLess(figures["ref_error_db"], 0.01)
+
+    def test_reference_too_close_to_compression(self):
+        levels = list(np.arange(-24.0, 0.01, 0.25))
+        pout, _ = rapp_sweep(levels, 20.0, 12.0, 1.0)
+        flat = [0.0] * len(levels)
+        with self.assertRaises(measure.MeasureError):
+            measure.power_figures(levels, pout, flat, [0.02] * len(levels), 1.8, flat)
+
+    def test_reference_error_has_no_sign(self):
+        levels, pout, pin, idd, swing = self.sweep()
+        high = measure.power_figures(levels, pout, pin, idd, 1.8, swing, s21_db=20.3)
+        low = measure.power_figures(levels, pout, pin, idd, 1.8, swing, s21_db=19.7)
+        self.assertAlmostEqual(high["ref_error_db"], 0.3, places=9)
+        self.assertAlmostEqual(low["ref_error_db"], 0.3, places=9)
 
 
 # ============================================================================
