@@ -37,12 +37,12 @@ C {lab_pin.sym} 1120 60 0 1 {name=l14 sig_type=std_logic lab=pb_drv}
 C {lab_pin.sym} 1160 90 0 0 {name=l15 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1160 60 0 0 {name=l16 sig_type=std_logic lab=vdd}
 T {pmos diode, 20 uA, also the driver segment mirrors} 1080 110 0 0 0.2 0.2 {layer=8}
-C {sky130_fd_pr/pfet_01v8.sym} 1480 60 0 0 {name=M6 L=1 W=28 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1480 60 0 0 {name=M6 L=1 W=18 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1500 30 0 0 {name=l17 sig_type=std_logic lab=vb_ps}
 C {lab_pin.sym} 1460 60 0 1 {name=l18 sig_type=std_logic lab=pb_drv}
 C {lab_pin.sym} 1500 90 0 0 {name=l19 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1500 60 0 0 {name=l20 sig_type=std_logic lab=vdd}
-T {140 uA into the power replica} 1420 110 0 0 0.2 0.2 {layer=8}
+T {90 uA into the power replica} 1420 110 0 0 0.2 0.2 {layer=8}
 C {sky130_fd_pr/pfet_01v8.sym} 120 320 0 0 {name=M7 L=1 W=2 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 140 290 0 0 {name=l21 sig_type=std_logic lab=vpark}
 C {lab_pin.sym} 100 320 0 1 {name=l22 sig_type=std_logic lab=pb_drv}
@@ -54,7 +54,7 @@ C {lab_pin.sym} 480 290 0 0 {name=l25 sig_type=std_logic lab=vb_ps}
 C {lab_pin.sym} 440 320 0 1 {name=l26 sig_type=std_logic lab=vb_ps}
 C {lab_pin.sym} 480 350 0 0 {name=l27 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 480 320 0 0 {name=l28 sig_type=std_logic lab=vss}
-T {power finger replica, 2 um fingers} 400 370 0 0 0.2 0.2 {layer=8}
+T {power replica, 4 fingers of 2 um, 1:120} 400 370 0 0 0.2 0.2 {layer=8}
 C {sky130_fd_pr/nfet_01v8.sym} 800 320 0 0 {name=M10 L=1 W=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 820 290 0 0 {name=l29 sig_type=std_logic lab=vpark}
 C {lab_pin.sym} 780 320 0 1 {name=l30 sig_type=std_logic lab=vpark}
