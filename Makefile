@@ -10,7 +10,11 @@ NETLISTS = $(CELLS:%=build/netlist/%.spice)
 BENCHES  = gain stability wake drive power
 CONFIG   = signoff/step_pa.toml
 
-.PHONY: all views typical test check signoff record-power-ss_hot clean
+CROSSING_BENCHES = power gain wake
+CROSSING_CONFIG  = build/crossings/crossings.toml
+
+.PHONY: all views typical test check signoff record-power-ss_hot crossings \
+	$(CROSSING_BENCHES:%=crossings-%) mismatch-ss_cold clean
 .DELETE_ON_ERROR:
 
 all: views typical
@@ -71,6 +75,37 @@ record-power-ss_hot: views
 	  grep -E '^(idd_ma|p1db_dbm|drv_swing_p1db_v|pae_peak_pct|gain_ss_db) = ' build/signoff/step_pa.sim.power/spec/power/ss_hot/post.log; \
 	} > doc/records/power_ss_hot.txt
 	test $$(grep -c ' = ' doc/records/power_ss_hot.txt) -eq 5
+
+# Shortest bench of each block at every crossing of mk/crossings.toml. Two
+# jobs are enough because the power bench outlasts gain and wake together.
+crossings: views
+	rm -rf build/crossings
+	mkdir -p build/crossings doc/records
+	python3 scripts/crossings.py config mk/crossings.toml --base $(CONFIG) --out $(CROSSING_CONFIG)
+	$(MAKE) --no-print-directory -j2 $(CROSSING_BENCHES:%=crossings-%)
+	python3 scripts/crossings.py record mk/crossings.toml --config $(CROSSING_CONFIG) \
+		--runs build/crossings --out doc/records/crossings.txt
+
+# A bench's corners run in turn, and a failed run is left for the record
+$(CROSSING_BENCHES:%=crossings-%): crossings-%:
+	@for corner in $$(python3 scripts/crossings.py names mk/crossings.toml); do \
+		echo "== $* at $$corner"; \
+		signoff sim $(CROSSING_CONFIG) $* --corner $$corner --samples 0 -j 1 \
+			--out build/crossings/$*.$$corner > build/crossings/$*.$$corner.log 2>&1; \
+		echo $$? > build/crossings/$*.$$corner.status; \
+	done
+
+# Gain bench at ss_cold over 100 seeded mismatch samples. Exit status 1
+# means that a row missed, which must not stop the record. A crashed sample
+# leaves no figures, so the summary fails on it.
+mismatch-ss_cold: views
+	rm -rf build/mismatch_ss_cold build/mismatch_ss_cold.log
+	mkdir -p build doc/records
+	signoff sim $(CONFIG) gain --corner ss_cold --samples 100 -j 2 \
+		--out build/mismatch_ss_cold > build/mismatch_ss_cold.log 2>&1; \
+		test $$? -le 1 || { cat build/mismatch_ss_cold.log; exit 1; }
+	python3 scripts/mismatch.py build/mismatch_ss_cold/spec/gain --corner ss_cold \
+		--samples 100 --out doc/records/mismatch_ss_cold.txt
 
 clean:
 	rm -rf build

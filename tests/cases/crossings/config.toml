@@ -1,0 +1,16 @@
+include = "base_lowrc.toml"
+
+[[corner]]
+name    = "ff_lowv_hot"
+process = "ff"
+vdd     = 1.62
+temp    = 85
+res     = "low"
+cap     = "low"
+
+[[corner]]
+name    = "tt_cold"
+process = "tt"
+vdd     = 1.8
+temp    = -40
+params  = {vddio = 3.3}

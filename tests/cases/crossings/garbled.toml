@@ -1,0 +1,3 @@
+[[corner]]
+name = "ff_lowv_hot
+process = ff

@@ -1,0 +1,167 @@
+# ----------------------------------------------------------------------------
+# test_crossings.py    Unit tests of the corner crossing record
+# ----------------------------------------------------------------------------
+
+import io
+import os
+import sys
+import tempfile
+import tomllib
+import unittest
+from contextlib import redirect_stderr
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+sys.path.insert(0, os.path.join(ROOT, "scripts"))
+
+import crossings  # noqa: E402
+
+CASES = os.path.join(ROOT, "tests", "cases", "crossings")
+RUNS = os.path.join(CASES, "runs")
+
+
+def lines_starting(text, start):
+    return [line for line in text.splitlines() if line.startswith(start)]
+
+
+# ============================================================================
+# Configuration
+# ============================================================================
+
+class ConfigTest(unittest.TestCase):
+
+    def test_every_crossing_added_to_a_base_without_them(self):
+        config = tomllib.loads(crossings.config_text("crossings.toml", "base.toml", CASES))
+        self.assertEqual(config["include"], "base.toml")
+        self.assertEqual([corner["name"] for corner in config["corner"]],
+                         ["ff_lowv_hot", "ss_lowrc_hot", "tt_cold"])
+        self.assertEqual(config["corner"][1]["res"], "low")
+        self.assertEqual(config["corner"][2]["params"], {"vddio": 3.3})
+
+    def test_base_corner_takes_the_place_of_a_crossing(self):
+        text = crossings.config_text("crossings.toml", "base_lowrc.toml", CASES)
+        with open(os.path.join(CASES, "config.toml"), "rb") as handle:
+            self.assertEqual(tomllib.loads(text), tomllib.load(handle))
+        self.assertNotIn("ss_lowrc_hot", text)
+
+    def test_missing_crossings_file(self):
+        with self.assertRaises(crossings.CrossingError):
+            crossings.config_text("nothing.toml", "base.toml", CASES)
+
+    def test_garbled_crossings_file(self):
+        with self.assertRaises(crossings.CrossingError):
+            crossings.config_text("garbled.toml", "base.toml", CASES)
+
+
+# ============================================================================
+# Runs
+# ============================================================================
+
+class RunTest(unittest.TestCase):
+
+    def test_figures_of_a_run(self):
+        figures = crossings.read_run(RUNS, "gain", "ff_lowv_hot")
+        self.assertEqual(figures["s21_top_db"], 18.997)
+        self.assertEqual(figures["s11_worst_db"], -14.679)
+        self.assertEqual(figures["s21_code1_db"], 3.5613)
+
+    def test_missed_row_still_gives_figures(self):
+        self.assertEqual(crossings.read_run(RUNS, "wake", "ff_lowv_hot")["settle_ns"], 501)
+
+    def test_failed_runs(self):
+        cases = {
+            ("gain", "garbled"): "18.9x",
+            ("gain", "nan"): "not finite",
+            ("gain", "nofigure"): "no figure min_step_db",
+            ("gain", "nostatus"): "not run",
+            ("gain", "quiet"): "no row missed",
+            ("gain", "badstatus"): "garbled exit status",
+            ("power", "ss_lowrc_hot"): "does not reach 1 dB",
+            ("wake", "tt_cold"): "exit 2, SIGNOFF ERROR",
+            ("power", "tt_cold"): "not run",
+        }
+        for (bench, corner), reason in cases.items():
+            with self.subTest(bench=bench, corner=corner):
+                with self.assertRaisesRegex(crossings.CrossingError, reason):
+                    crossings.read_run(RUNS, bench, corner)
+
+
+# ============================================================================
+# Limits
+# ============================================================================
+
+class LimitTest(unittest.TestCase):
+
+    def test_min_limit_both_sides(self):
+        row = {"min": 12}
+        self.assertTrue(crossings.misses(11.9, row))
+        self.assertFalse(crossings.misses(12.1, row))
+        self.assertFalse(crossings.misses(12.0, row))
+
+    def test_max_limit_both_sides(self):
+        row = {"max": 500}
+        self.assertTrue(crossings.misses(501, row))
+        self.assertFalse(crossings.misses(499, row))
+        # a negative limit, where a swapped sign would pass
+        self.assertTrue(crossings.misses(8.0, {"max": -8}))
+        self.assertFalse(crossings.misses(-9.0, {"max": -8}))
+
+    def test_limit_text(self):
+        self.assertEqual(crossings.limit_text({"min": 0.1}), ">= 0.1")
+        self.assertEqual(crossings.limit_text({"max": -8, "stretch": True}), "<= -8 stretch")
+
+
+# ============================================================================
+# Record
+# ============================================================================
+
+class RecordTest(unittest.TestCase):
+
+    def record(self):
+        return crossings.record_text("config.toml", "crossings.toml", RUNS, CASES)
+
+    def test_rows_of_the_record(self):
+        text, failures = self.record()
+        self.assertTrue(text.startswith("# Generated by 'make crossings' from the schematic"))
+        self.assertEqual(lines_starting(text, "ff_lowv_hot   18.997")[0].split()[-1], "met")
+        self.assertIn("11.9 MISS", lines_starting(text, "ss_lowrc_hot  11.9")[0])
+        self.assertIn("501 MISS", lines_starting(text, "ff_lowv_hot   501")[0])
+        self.assertNotIn("MISS", lines_starting(text, "ss_lowrc_hot  499")[0])
+        self.assertIn("6.615 MISS", lines_starting(text, "ff_lowv_hot   6.615")[0])
+        self.assertEqual(len(failures), 3)
+        self.assertIn("Of 9 runs, 2 met every limit, 4 missed one or more and 3 FAILED.", text)
+
+    def test_stretch_miss_alone(self):
+        text, _ = self.record()
+        self.assertTrue(lines_starting(text, "tt_cold       20")[0].endswith("-7 MISS        MISS, stretch"))
+        self.assertTrue(lines_starting(text, "ss_lowrc_hot  11.9")[0].endswith("-7.5 MISS      MISS"))
+        self.assertIn("<= -8 stretch", text)
+
+    def test_corner_taken_from_the_base(self):
+        text, _ = self.record()
+        row = lines_starting(text, "ss_lowrc_hot  ss")[0]
+        self.assertIn("res low, cap high", row)
+        self.assertTrue(row.endswith("base_lowrc.toml"))
+
+    def test_failures_written_then_exit_nonzero(self):
+        with tempfile.TemporaryDirectory() as folder:
+            out = os.path.join(folder, "crossings.txt")
+            current = os.getcwd()
+            os.chdir(CASES)
+            try:
+                with redirect_stderr(io.StringIO()) as errors:
+                    status = crossings.main(["record", "crossings.toml", "--config", "config.toml",
+                                             "--runs", RUNS, "--out", out])
+            finally:
+                os.chdir(current)
+            self.assertEqual(status, 1)
+            self.assertIn("power at tt_cold: FAILED, not run", errors.getvalue())
+            with open(out) as handle:
+                self.assertIn("power at tt_cold: FAILED, not run", handle.read())
+
+    def test_missing_row_in_limits(self):
+        with self.assertRaisesRegex(crossings.CrossingError, "no row"):
+            crossings.record_text("crossings.toml", "crossings.toml", RUNS, CASES)
+
+
+if __name__ == "__main__":
+    unittest.main()

@@ -110,6 +110,10 @@ tt to `build/typical/`. `make check` runs `signoff run` on
 `signoff/step_pa.toml`, prints `signoff/pending` and fails on SIGNOFF FAIL
 or ERROR.
 
+`make crossings` runs the gain, wake and power benches at every corner of `mk/crossings.toml`, writes `doc/records/crossings.txt` and then fails if any run failed.
+
+`make mismatch-ss_cold` runs the gain bench at ss_cold over 100 mismatch samples and writes `doc/records/mismatch_ss_cold.txt`.
+
 The project needs the sign-off command `signoff`, ngspice 45, xschem,
 Yosys, Python 3 with NumPy and the SKY130 PDK under `$PDK_ROOT`. The last
 line of a sign-off run is its verdict, and only SIGNOFF PASS is signed off.
