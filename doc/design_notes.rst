@@ -123,12 +123,54 @@ replicas the wake-up at ss_cold is 113 ns (wake bench), and S21 in the top
 mode is 21.7 dB at tt and 21.8 dB at ss_cold with a least step of 1.49 dB
 (gain bench).
 
-9. Open
-=======
+9. Compressed reference of the power sweep
+==========================================
 
-The transistor 1-dB point is 7.9 dBm at tt (power bench) and 6.6 dBm at
-ss_hot (``make record-power-ss_hot``), against the compression row's 8 dBm
-at ss_hot. The driver drain swing at the 1-dB point is 0.33 V peak at both
-corners, within its 0.4 V budget, so the power stack's knee sets the
-compression. The row is judged on the model, which is not built yet, and
-stands in ``signoff/pending`` with this figure.
+The power bench took its small-signal gain at -24 dBm available, where the
+first-cut amplifier was already 0.04 to 0.19 dB compressed, so the 1-dB
+point read 0.2 to 0.8 dB high. The reference is now the gain at -40 dBm,
+at least 20 dB of drive below the 1-dB point (the measurement fails
+otherwise), and the bench prints its difference from the small-signal S21
+of the same bias (``ref_error_db``, 0.008 dB at ss_hot). The first cut's
+1-dB point at ss_hot fell from 6.62 dBm to 6.30 dBm (power bench).
+
+10. Power stage sized for 50 ohm
+================================
+
+With a 50 ohm drain load the stack reached its knee at about 0.75 V of
+drain swing, which gives 6.3 dBm at ss_hot. Both devices were doubled and
+the output network became an L section from 50 ohm to 27.7 ohm (2.64 pF in
+series, a 3.9 nH shunt coil at rf_out, a 2.6 nH choke). With the stack
+gate capacitor of the first cut this reached only 7.0 dBm at ss_hot,
+because the stack gate followed the drain and the mid node swung 0.28 V,
+taking the bottom device into triode at the current peak. The stack gate
+now sits near RF ground (1.8 pF), the top device is twice the bottom one
+(4 x 480 um over 2 x 480 um) so its gate-source voltage moves less, and the
+class-AB bias is lower (90 uA in the power replica, 9.5 mA quiescent at
+ss_hot). The attempts are in ``doc/records/compression_attempts.txt``.
+
+11. Power stage bias pulled down by its own replica
+===================================================
+
+RF at the power stage gate reached vb_ps through the 2 kohm gate feed, and
+the diode-connected power replica rectified it, so the gate sank by up to
+0.11 V over 150 ns under drive and the stage fell back towards class B. A
+30-ns sweep did not show it when the feed's time constant was long, and one
+design read 11.0 dBm at ss_hot that was 8 dBm in steady state (300-ns run).
+A 2 pF MIM capacitor from vb_ps to vss at the gate feed keeps RF off the
+replica, and the gate now holds 0.771 V within 4 mV over 200 ns at ss_hot
+and -9 dBm in, with the output steady within 0.1 dB from 20 ns. The
+capacitor is fed by the 90 uA mirror, not the reference, so it costs the
+wake-up only about 20 ns.
+
+12. Driver first to compress at low resistors
+=============================================
+
+Slow transistors with low resistors and capacitors (the ``ss_lowrc_hot``
+corner) lose 4.6 dB of driver gain to the 200 ohm input shunt and the
+140 ohm damping resistor, and the driver then compressed ahead of the power
+stage (7.4 dBm in one attempt). The fix was gain after the driver, not in
+it: a larger interstage coupling capacitor (6.4 pF, about three times the
+power stage input) and the power stage of note 10. The corner is kept in
+``signoff/step_pa.toml`` with its own S21 row, and every row runs there.
+The 1-dB point at ``ss_lowrc_hot`` is now 10.5 dBm (power bench).
