@@ -4,61 +4,81 @@ K {}
 V {}
 S {}
 E {}
-T {power_stage    stacked class-AB pair} -40 -200 0 0 0.6 0.6 {}
-C {ipin.sym} -200 -100 0 0 {name=p1 lab=p}
-C {ipin.sym} -200 -70 0 0 {name=p2 lab=stack_on}
-C {opin.sym} -200 -40 0 0 {name=p3 lab=out}
-C {iopin.sym} -200 -10 0 0 {name=p4 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 120 60 0 0 {name=M1a L=0.15 W=480 nf=240 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 140 30 0 0 {name=lM1a_d sig_type=std_logic lab=mid}
-C {lab_pin.sym} 100 60 0 1 {name=lM1a_g sig_type=std_logic lab=p}
-C {lab_pin.sym} 140 90 0 0 {name=lM1a_s sig_type=std_logic lab=vss}
-C {lab_pin.sym} 140 60 0 0 {name=lM1a_b sig_type=std_logic lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 460 60 0 0 {name=M1b L=0.15 W=480 nf=240 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 480 30 0 0 {name=lM1b_d sig_type=std_logic lab=mid}
-C {lab_pin.sym} 440 60 0 1 {name=lM1b_g sig_type=std_logic lab=p}
-C {lab_pin.sym} 480 90 0 0 {name=lM1b_s sig_type=std_logic lab=vss}
-C {lab_pin.sym} 480 60 0 0 {name=lM1b_b sig_type=std_logic lab=vss}
-T {bottom, 2 x 480 um, 2 um fingers, 9 mA class-AB bias} 60 110 0 0 0.2 0.2 {layer=8}
-C {sky130_fd_pr/nfet_01v8.sym} 120 320 0 0 {name=M2a L=0.15 W=480 nf=240 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 140 290 0 0 {name=lM2a_d sig_type=std_logic lab=out}
-C {lab_pin.sym} 100 320 0 1 {name=lM2a_g sig_type=std_logic lab=sg}
-C {lab_pin.sym} 140 350 0 0 {name=lM2a_s sig_type=std_logic lab=mid}
-C {lab_pin.sym} 140 320 0 0 {name=lM2a_b sig_type=std_logic lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 460 320 0 0 {name=M2b L=0.15 W=480 nf=240 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 480 290 0 0 {name=lM2b_d sig_type=std_logic lab=out}
-C {lab_pin.sym} 440 320 0 1 {name=lM2b_g sig_type=std_logic lab=sg}
-C {lab_pin.sym} 480 350 0 0 {name=lM2b_s sig_type=std_logic lab=mid}
-C {lab_pin.sym} 480 320 0 0 {name=lM2b_b sig_type=std_logic lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 800 320 0 0 {name=M2c L=0.15 W=480 nf=240 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 820 290 0 0 {name=lM2c_d sig_type=std_logic lab=out}
-C {lab_pin.sym} 780 320 0 1 {name=lM2c_g sig_type=std_logic lab=sg}
-C {lab_pin.sym} 820 350 0 0 {name=lM2c_s sig_type=std_logic lab=mid}
-C {lab_pin.sym} 820 320 0 0 {name=lM2c_b sig_type=std_logic lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 1140 320 0 0 {name=M2d L=0.15 W=480 nf=240 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1160 290 0 0 {name=lM2d_d sig_type=std_logic lab=out}
-C {lab_pin.sym} 1120 320 0 1 {name=lM2d_g sig_type=std_logic lab=sg}
-C {lab_pin.sym} 1160 350 0 0 {name=lM2d_s sig_type=std_logic lab=mid}
-C {lab_pin.sym} 1160 320 0 0 {name=lM2d_b sig_type=std_logic lab=vss}
-T {top, 4 x 480 um, twice the bottom so the mid node barely swings} 60 370 0 0 0.2 0.2 {layer=8}
-C {sky130_fd_pr/res_high_po_0p35.sym} 120 580 0 0 {name=R1 L=3.5 mult=1 model=res_high_po_0p35 spiceprefix=X}
-C {lab_pin.sym} 120 550 0 0 {name=lR1_a sig_type=std_logic lab=stack_on}
-C {lab_pin.sym} 120 610 0 0 {name=lR1_b sig_type=std_logic lab=sg}
-C {lab_pin.sym} 100 580 0 1 {name=lR1_w sig_type=std_logic lab=vss}
-T {4.4 kohm, isolates the logic output} 60 630 0 0 0.2 0.2 {layer=8}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 460 580 0 0 {name=C1 W=30 L=30 MF=1 model=cap_mim_m3_1 spiceprefix=X}
-C {lab_pin.sym} 460 550 0 0 {name=lC1_a sig_type=std_logic lab=sg}
-C {lab_pin.sym} 460 610 0 0 {name=lC1_b sig_type=std_logic lab=vss}
-T {1.8 pF, stack gate near RF ground} 400 630 0 0 0.2 0.2 {layer=8}
-C {devices/capa.sym} 800 580 0 0 {name=Cw1 value=40f m=1}
-C {lab_pin.sym} 800 550 0 0 {name=lCw1_a sig_type=std_logic lab=mid}
-C {lab_pin.sym} 800 610 0 0 {name=lCw1_b sig_type=std_logic lab=vss}
-T {wire load estimate} 740 630 0 0 0.2 0.2 {layer=8}
-C {devices/capa.sym} 1140 580 0 0 {name=Cw2 value=60f m=1}
-C {lab_pin.sym} 1140 550 0 0 {name=lCw2_a sig_type=std_logic lab=out}
-C {lab_pin.sym} 1140 610 0 0 {name=lCw2_b sig_type=std_logic lab=vss}
-T {wire load estimate} 1080 630 0 0 0.2 0.2 {layer=8}
-C {devices/capa.sym} 1480 580 0 0 {name=Cw3 value=10f m=1}
-C {lab_pin.sym} 1480 550 0 0 {name=lCw3_a sig_type=std_logic lab=sg}
-C {lab_pin.sym} 1480 610 0 0 {name=lCw3_b sig_type=std_logic lab=vss}
-T {wire load estimate} 1420 630 0 0 0.2 0.2 {layer=8}
+T {------------------------------------------------------------
+power_stage    stacked class-AB pair
+------------------------------------------------------------} -100 -480 0 0 0.4 0.4 {}
+C {ipin.sym} -100 60 0 0 {name=p1 lab=p}
+C {ipin.sym} -100 -160 0 0 {name=p2 lab=stack_on}
+C {opin.sym} 1260 -240 0 0 {name=p3 lab=out}
+C {iopin.sym} -100 260 2 0 {name=p4 lab=vss}
+N -100 260 -60 260 {lab=vss}
+C {devices/gnd.sym} -60 260 0 0 {name=l1 lab=vss global=false}
+N -100 -160 -30 -160 {lab=stack_on}
+C {sky130_fd_pr/res_high_po_0p35.sym} 0 -160 3 0 {name=R1 L=3.5 mult=1 model=res_high_po_0p35 spiceprefix=X}
+N 0 -140 0 -120 {lab=vss}
+C {devices/gnd.sym} 0 -120 0 0 {name=l2 lab=vss global=false}
+T {4.4 kohm, isolates
+the logic output} -120 -100 0 0 0.2 0.2 {layer=8}
+N 30 -160 120 -160 {lab=sg}
+N 120 -160 260 -160 {lab=sg}
+N 260 -160 380 -160 {lab=sg}
+C {devices/lab_wire.sym} 320 -160 0 0 {name=l3 sig_type=std_logic lab=sg}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 120 -130 0 0 {name=C1 W=30 L=30 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+C {devices/gnd.sym} 120 -100 0 0 {name=l4 lab=vss global=false}
+T {1.8 pF, stack gate
+near RF ground} 80 -60 0 0 0.2 0.2 {layer=8}
+C {devices/capa.sym} 260 -130 0 0 {name=Cw3 value=10f m=1}
+C {devices/gnd.sym} 260 -100 0 0 {name=l5 lab=vss global=false}
+T {wire load estimate} 230 -60 0 0 0.2 0.2 {layer=8}
+N 420 -240 620 -240 {lab=out}
+N 620 -240 820 -240 {lab=out}
+N 820 -240 1020 -240 {lab=out}
+N 1020 -240 1140 -240 {lab=out}
+N 1140 -240 1260 -240 {lab=out}
+C {sky130_fd_pr/nfet3_01v8.sym} 400 -160 0 0 {name=M2a L=0.15 W=480 nf=240 body=vss mult=1 model=nfet_01v8 spiceprefix=X}
+N 420 -190 420 -240 {lab=out}
+N 420 -130 420 -60 {lab=mid}
+C {sky130_fd_pr/nfet3_01v8.sym} 600 -160 0 0 {name=M2b L=0.15 W=480 nf=240 body=vss mult=1 model=nfet_01v8 spiceprefix=X}
+N 620 -190 620 -240 {lab=out}
+N 620 -130 620 -60 {lab=mid}
+C {devices/lab_pin.sym} 540 -160 0 0 {name=l6 sig_type=std_logic lab=sg}
+N 540 -160 580 -160 {lab=sg}
+C {sky130_fd_pr/nfet3_01v8.sym} 800 -160 0 0 {name=M2c L=0.15 W=480 nf=240 body=vss mult=1 model=nfet_01v8 spiceprefix=X}
+N 820 -190 820 -240 {lab=out}
+N 820 -130 820 -60 {lab=mid}
+C {devices/lab_pin.sym} 740 -160 0 0 {name=l7 sig_type=std_logic lab=sg}
+N 740 -160 780 -160 {lab=sg}
+C {sky130_fd_pr/nfet3_01v8.sym} 1000 -160 0 0 {name=M2d L=0.15 W=480 nf=240 body=vss mult=1 model=nfet_01v8 spiceprefix=X}
+N 1020 -190 1020 -240 {lab=out}
+N 1020 -130 1020 -60 {lab=mid}
+C {devices/lab_pin.sym} 940 -160 0 0 {name=l8 sig_type=std_logic lab=sg}
+N 940 -160 980 -160 {lab=sg}
+T {top, 4 x 480 um, twice the bottom
+so the mid node barely swings} 420 -330 0 0 0.2 0.2 {layer=8}
+C {devices/capa.sym} 1140 -210 0 0 {name=Cw2 value=60f m=1}
+C {devices/gnd.sym} 1140 -180 0 0 {name=l9 lab=vss global=false}
+T {wire load estimate} 1110 -140 0 0 0.2 0.2 {layer=8}
+N 420 -60 520 -60 {lab=mid}
+N 520 -60 620 -60 {lab=mid}
+N 620 -60 820 -60 {lab=mid}
+N 820 -60 920 -60 {lab=mid}
+N 920 -60 1020 -60 {lab=mid}
+N 1020 -60 1140 -60 {lab=mid}
+C {devices/lab_wire.sym} 720 -60 0 0 {name=l10 sig_type=std_logic lab=mid}
+C {devices/capa.sym} 1140 -30 0 0 {name=Cw1 value=40f m=1}
+C {devices/gnd.sym} 1140 0 0 0 {name=l11 lab=vss global=false}
+T {wire load estimate} 1110 40 0 0 0.2 0.2 {layer=8}
+N -100 60 440 60 {lab=p}
+N 440 60 480 60 {lab=p}
+C {sky130_fd_pr/nfet3_01v8.sym} 500 60 0 0 {name=M1a L=0.15 W=480 nf=240 body=vss mult=1 model=nfet_01v8 spiceprefix=X}
+N 520 30 520 -60 {lab=mid}
+C {devices/gnd.sym} 520 90 0 0 {name=l12 lab=vss global=false}
+N 440 60 440 160 {lab=p}
+N 440 160 840 160 {lab=p}
+N 840 160 840 60 {lab=p}
+N 840 60 880 60 {lab=p}
+C {sky130_fd_pr/nfet3_01v8.sym} 900 60 0 0 {name=M1b L=0.15 W=480 nf=240 body=vss mult=1 model=nfet_01v8 spiceprefix=X}
+N 920 30 920 -60 {lab=mid}
+C {devices/gnd.sym} 920 90 0 0 {name=l13 lab=vss global=false}
+T {bottom, 2 x 480 um, 2 um fingers,
+9 mA class-AB bias} 480 190 0 0 0.2 0.2 {layer=8}
