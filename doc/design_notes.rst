@@ -82,7 +82,48 @@ bench source ran out of compliance and every bias fell to a quarter, so
 S21 in the top mode was 10.9 dB (gain bench, ss_cold). The switch is now
 20 um and the reference diode 8 um, and S21 at ss_cold is 22.2 dB.
 
-8. Open
+8. Replica fingers
+==================
+
+Each segment's replica was a single 2 um finger fed 116 uA at tt by an
+L = 0.5 pmos branch, and a unit drew 0.86 mA at tt against the 0.8 mA of
+the budget. Each replica is now two fingers of the unit's own geometry
+(W = 4, nf = 2, L = 0.15), so a unit carries four times its replica's
+current. Its branch was widened to 0.21 mA at tt, and the source switch
+with it to keep its drop. The 20% of note 5 was not seen with the
+sign-off models. A one-off deck of these geometries at the same gate and
+drain voltage gives equal current per finger at tt. At the process
+corners a single finger draws up to 5% less (ss) or 4% more (ff) than a
+finger of the unit, and two fingers hold this within 2%.
+
+The unit current is the final driver supply current of the wake bench in
+the top mode over six units, at each corner before and after the change.
+
+========  ===========  ==========
+Corner    Before (mA)  After (mA)
+========  ===========  ==========
+tt        0.860        0.798
+ss_hot    0.797        0.730
+ss_cold   0.650        0.589
+ff_hot    1.048        0.989
+ff_cold   0.910        0.862
+========  ===========  ==========
+
+The spread over corners is unchanged, because neither of its causes is a
+finger count. A unit's drain sits under its cascode at 0.58 V (ss) to 0.97
+V (ff), against about 0.95 V on the diode-connected replica, so a unit
+finger draws 6% less than a replica finger at tt and 10 to 14% less at the
+slow corners. The pmos branch is not a finger count of the pb_drv diode in
+bias_gen (4 um fingers, L = 1), because its source switch drops 20 to 50
+mV and the diode runs at only 0.3 V of overdrive. Eleven such fingers gave
+161 uA at tt against the 220 uA of the count, and the wake-up at ss_cold
+rose to 133 ns (wake bench). The branch therefore stays an L = 0.5 device
+sized at tt, and it gives 80% of that current at ss_cold. With the new
+replicas the wake-up at ss_cold is 113 ns (wake bench), and S21 in the top
+mode is 21.7 dB at tt and 21.8 dB at ss_cold with a least step of 1.49 dB
+(gain bench).
+
+9. Open
 =======
 
 The transistor 1-dB point is 7.9 dBm at tt (power bench) and 6.6 dBm at

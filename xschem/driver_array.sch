@@ -122,24 +122,24 @@ C {lab_pin.sym} 100 840 0 1 {name=l69 sig_type=std_logic lab=off0}
 C {lab_pin.sym} 140 870 0 0 {name=l70 sig_type=std_logic lab=vpark}
 C {lab_pin.sym} 140 840 0 0 {name=l71 sig_type=std_logic lab=vss}
 T {seg 0 cascode gate to vpark} 60 890 0 0 0.2 0.2 {layer=8}
-C {sky130_fd_pr/pfet_01v8.sym} 460 840 0 0 {name=M014 L=0.15 W=8 nf=2 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 460 840 0 0 {name=M014 L=0.15 W=16 nf=4 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 480 810 0 0 {name=l72 sig_type=std_logic lab=sw0}
 C {lab_pin.sym} 440 840 0 1 {name=l73 sig_type=std_logic lab=off0}
 C {lab_pin.sym} 480 870 0 0 {name=l74 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 480 840 0 0 {name=l75 sig_type=std_logic lab=vdd}
 T {seg 0 bias current switch} 400 890 0 0 0.2 0.2 {layer=8}
-C {sky130_fd_pr/pfet_01v8.sym} 800 840 0 0 {name=M015 L=0.5 W=16 nf=2 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 800 840 0 0 {name=M015 L=0.5 W=29 nf=2 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 820 810 0 0 {name=l76 sig_type=std_logic lab=b0}
 C {lab_pin.sym} 780 840 0 1 {name=l77 sig_type=std_logic lab=pb_drv}
 C {lab_pin.sym} 820 870 0 0 {name=l78 sig_type=std_logic lab=sw0}
 C {lab_pin.sym} 820 840 0 0 {name=l79 sig_type=std_logic lab=vdd}
-T {seg 0 mirror, 100 uA} 740 890 0 0 0.2 0.2 {layer=8}
-C {sky130_fd_pr/nfet_01v8.sym} 1140 840 0 0 {name=M016 L=0.15 W=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+T {seg 0 mirror, 0.21 mA at tt} 740 890 0 0 0.2 0.2 {layer=8}
+C {sky130_fd_pr/nfet_01v8.sym} 1140 840 0 0 {name=M016 L=0.15 W=4 nf=2 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1160 810 0 0 {name=l80 sig_type=std_logic lab=b0}
 C {lab_pin.sym} 1120 840 0 1 {name=l81 sig_type=std_logic lab=b0}
 C {lab_pin.sym} 1160 870 0 0 {name=l82 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1160 840 0 0 {name=l83 sig_type=std_logic lab=vss}
-T {seg 0 unit finger replica} 1080 890 0 0 0.2 0.2 {layer=8}
+T {seg 0 replica, two unit fingers} 1080 890 0 0 0.2 0.2 {layer=8}
 C {sky130_fd_pr/nfet_01v8.sym} 1480 840 0 0 {name=M018 L=0.15 W=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1500 810 0 0 {name=l84 sig_type=std_logic lab=b0}
 C {lab_pin.sym} 1460 840 0 1 {name=l85 sig_type=std_logic lab=off0}
@@ -196,24 +196,24 @@ C {lab_pin.sym} 780 1360 0 1 {name=l116 sig_type=std_logic lab=off1}
 C {lab_pin.sym} 820 1390 0 0 {name=l117 sig_type=std_logic lab=vpark}
 C {lab_pin.sym} 820 1360 0 0 {name=l118 sig_type=std_logic lab=vss}
 T {seg 1 cascode gate to vpark} 740 1410 0 0 0.2 0.2 {layer=8}
-C {sky130_fd_pr/pfet_01v8.sym} 1140 1360 0 0 {name=M114 L=0.15 W=8 nf=2 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1140 1360 0 0 {name=M114 L=0.15 W=16 nf=4 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1160 1330 0 0 {name=l119 sig_type=std_logic lab=sw1}
 C {lab_pin.sym} 1120 1360 0 1 {name=l120 sig_type=std_logic lab=off1}
 C {lab_pin.sym} 1160 1390 0 0 {name=l121 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1160 1360 0 0 {name=l122 sig_type=std_logic lab=vdd}
 T {seg 1 bias current switch} 1080 1410 0 0 0.2 0.2 {layer=8}
-C {sky130_fd_pr/pfet_01v8.sym} 1480 1360 0 0 {name=M115 L=0.5 W=16 nf=2 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1480 1360 0 0 {name=M115 L=0.5 W=29 nf=2 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1500 1330 0 0 {name=l123 sig_type=std_logic lab=b1}
 C {lab_pin.sym} 1460 1360 0 1 {name=l124 sig_type=std_logic lab=pb_drv}
 C {lab_pin.sym} 1500 1390 0 0 {name=l125 sig_type=std_logic lab=sw1}
 C {lab_pin.sym} 1500 1360 0 0 {name=l126 sig_type=std_logic lab=vdd}
-T {seg 1 mirror, 100 uA} 1420 1410 0 0 0.2 0.2 {layer=8}
-C {sky130_fd_pr/nfet_01v8.sym} 1820 1360 0 0 {name=M116 L=0.15 W=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+T {seg 1 mirror, 0.21 mA at tt} 1420 1410 0 0 0.2 0.2 {layer=8}
+C {sky130_fd_pr/nfet_01v8.sym} 1820 1360 0 0 {name=M116 L=0.15 W=4 nf=2 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1840 1330 0 0 {name=l127 sig_type=std_logic lab=b1}
 C {lab_pin.sym} 1800 1360 0 1 {name=l128 sig_type=std_logic lab=b1}
 C {lab_pin.sym} 1840 1390 0 0 {name=l129 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1840 1360 0 0 {name=l130 sig_type=std_logic lab=vss}
-T {seg 1 unit finger replica} 1760 1410 0 0 0.2 0.2 {layer=8}
+T {seg 1 replica, two unit fingers} 1760 1410 0 0 0.2 0.2 {layer=8}
 C {sky130_fd_pr/nfet_01v8.sym} 120 1620 0 0 {name=M118 L=0.15 W=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 140 1590 0 0 {name=l131 sig_type=std_logic lab=b1}
 C {lab_pin.sym} 100 1620 0 1 {name=l132 sig_type=std_logic lab=off1}
@@ -270,24 +270,24 @@ C {lab_pin.sym} 1460 1880 0 1 {name=l163 sig_type=std_logic lab=off2}
 C {lab_pin.sym} 1500 1910 0 0 {name=l164 sig_type=std_logic lab=vpark}
 C {lab_pin.sym} 1500 1880 0 0 {name=l165 sig_type=std_logic lab=vss}
 T {seg 2 cascode gate to vpark} 1420 1930 0 0 0.2 0.2 {layer=8}
-C {sky130_fd_pr/pfet_01v8.sym} 1820 1880 0 0 {name=M214 L=0.15 W=8 nf=2 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1820 1880 0 0 {name=M214 L=0.15 W=16 nf=4 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1840 1850 0 0 {name=l166 sig_type=std_logic lab=sw2}
 C {lab_pin.sym} 1800 1880 0 1 {name=l167 sig_type=std_logic lab=off2}
 C {lab_pin.sym} 1840 1910 0 0 {name=l168 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1840 1880 0 0 {name=l169 sig_type=std_logic lab=vdd}
 T {seg 2 bias current switch} 1760 1930 0 0 0.2 0.2 {layer=8}
-C {sky130_fd_pr/pfet_01v8.sym} 120 2140 0 0 {name=M215 L=0.5 W=16 nf=2 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 120 2140 0 0 {name=M215 L=0.5 W=29 nf=2 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 140 2110 0 0 {name=l170 sig_type=std_logic lab=b2}
 C {lab_pin.sym} 100 2140 0 1 {name=l171 sig_type=std_logic lab=pb_drv}
 C {lab_pin.sym} 140 2170 0 0 {name=l172 sig_type=std_logic lab=sw2}
 C {lab_pin.sym} 140 2140 0 0 {name=l173 sig_type=std_logic lab=vdd}
-T {seg 2 mirror, 100 uA} 60 2190 0 0 0.2 0.2 {layer=8}
-C {sky130_fd_pr/nfet_01v8.sym} 460 2140 0 0 {name=M216 L=0.15 W=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+T {seg 2 mirror, 0.21 mA at tt} 60 2190 0 0 0.2 0.2 {layer=8}
+C {sky130_fd_pr/nfet_01v8.sym} 460 2140 0 0 {name=M216 L=0.15 W=4 nf=2 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 480 2110 0 0 {name=l174 sig_type=std_logic lab=b2}
 C {lab_pin.sym} 440 2140 0 1 {name=l175 sig_type=std_logic lab=b2}
 C {lab_pin.sym} 480 2170 0 0 {name=l176 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 480 2140 0 0 {name=l177 sig_type=std_logic lab=vss}
-T {seg 2 unit finger replica} 400 2190 0 0 0.2 0.2 {layer=8}
+T {seg 2 replica, two unit fingers} 400 2190 0 0 0.2 0.2 {layer=8}
 C {sky130_fd_pr/nfet_01v8.sym} 800 2140 0 0 {name=M218 L=0.15 W=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 820 2110 0 0 {name=l178 sig_type=std_logic lab=b2}
 C {lab_pin.sym} 780 2140 0 1 {name=l179 sig_type=std_logic lab=off2}
