@@ -32,21 +32,21 @@ C {lab_pin.sym} 820 90 0 0 {name=l11 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 820 60 0 0 {name=l12 sig_type=std_logic lab=vss}
 T {1:1 into the pmos mirror} 740 110 0 0 0.2 0.2 {layer=8}
 C {sky130_fd_pr/pfet_01v8.sym} 1140 60 0 0 {name=M4 L=1 W=4 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1160 30 0 0 {name=l13 sig_type=std_logic lab=pb_drv}
+C {lab_pin.sym} 1160 30 0 0 {name=l13 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1120 60 0 1 {name=l14 sig_type=std_logic lab=pb_drv}
-C {lab_pin.sym} 1160 90 0 0 {name=l15 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 1160 90 0 0 {name=l15 sig_type=std_logic lab=pb_drv}
 C {lab_pin.sym} 1160 60 0 0 {name=l16 sig_type=std_logic lab=vdd}
 T {pmos diode, 20 uA, also the driver segment mirrors} 1080 110 0 0 0.2 0.2 {layer=8}
 C {sky130_fd_pr/pfet_01v8.sym} 1480 60 0 0 {name=M6 L=1 W=28 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1500 30 0 0 {name=l17 sig_type=std_logic lab=vb_ps}
+C {lab_pin.sym} 1500 30 0 0 {name=l17 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1460 60 0 1 {name=l18 sig_type=std_logic lab=pb_drv}
-C {lab_pin.sym} 1500 90 0 0 {name=l19 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 1500 90 0 0 {name=l19 sig_type=std_logic lab=vb_ps}
 C {lab_pin.sym} 1500 60 0 0 {name=l20 sig_type=std_logic lab=vdd}
 T {140 uA into the power replica} 1420 110 0 0 0.2 0.2 {layer=8}
 C {sky130_fd_pr/pfet_01v8.sym} 120 320 0 0 {name=M7 L=1 W=2 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 140 290 0 0 {name=l21 sig_type=std_logic lab=vpark}
+C {lab_pin.sym} 140 290 0 0 {name=l21 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 100 320 0 1 {name=l22 sig_type=std_logic lab=pb_drv}
-C {lab_pin.sym} 140 350 0 0 {name=l23 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 140 350 0 0 {name=l23 sig_type=std_logic lab=vpark}
 C {lab_pin.sym} 140 320 0 0 {name=l24 sig_type=std_logic lab=vdd}
 T {10 uA park current} 60 370 0 0 0.2 0.2 {layer=8}
 C {sky130_fd_pr/nfet_01v8.sym} 460 320 0 0 {name=M9 L=0.15 W=8 nf=4 mult=1 model=nfet_01v8 spiceprefix=X}
@@ -68,9 +68,9 @@ C {lab_pin.sym} 1160 350 0 0 {name=l35 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1160 320 0 0 {name=l36 sig_type=std_logic lab=vss}
 T {sleep pull-down} 1080 370 0 0 0.2 0.2 {layer=8}
 C {sky130_fd_pr/pfet_01v8.sym} 1480 320 0 0 {name=M12 L=0.15 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1500 290 0 0 {name=l37 sig_type=std_logic lab=pb_drv}
+C {lab_pin.sym} 1500 290 0 0 {name=l37 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1460 320 0 1 {name=l38 sig_type=std_logic lab=en}
-C {lab_pin.sym} 1500 350 0 0 {name=l39 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 1500 350 0 0 {name=l39 sig_type=std_logic lab=pb_drv}
 C {lab_pin.sym} 1500 320 0 0 {name=l40 sig_type=std_logic lab=vdd}
 T {sleep pull-up} 1420 370 0 0 0.2 0.2 {layer=8}
 C {sky130_fd_pr/nfet_01v8.sym} 120 580 0 0 {name=M14 L=0.15 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}

@@ -100,9 +100,9 @@ C {lab_pin.sym} 800 550 0 0 {name=l54 sig_type=std_logic lab=cg0}
 C {lab_pin.sym} 800 610 0 0 {name=l55 sig_type=std_logic lab=vss}
 T {seg 0 cascode gate RF ground} 740 630 0 0 0.2 0.2 {layer=8}
 C {sky130_fd_pr/pfet_01v8.sym} 1140 580 0 0 {name=M010 L=0.15 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1160 550 0 0 {name=l56 sig_type=std_logic lab=off0}
+C {lab_pin.sym} 1160 550 0 0 {name=l56 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1120 580 0 1 {name=l57 sig_type=std_logic lab=seg_on0}
-C {lab_pin.sym} 1160 610 0 0 {name=l58 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 1160 610 0 0 {name=l58 sig_type=std_logic lab=off0}
 C {lab_pin.sym} 1160 580 0 0 {name=l59 sig_type=std_logic lab=vdd}
 T {seg 0 control inverter} 1080 630 0 0 0.2 0.2 {layer=8}
 C {sky130_fd_pr/nfet_01v8.sym} 1480 580 0 0 {name=M011 L=0.15 W=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
@@ -111,9 +111,9 @@ C {lab_pin.sym} 1460 580 0 1 {name=l61 sig_type=std_logic lab=seg_on0}
 C {lab_pin.sym} 1500 610 0 0 {name=l62 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1500 580 0 0 {name=l63 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/pfet_01v8.sym} 1820 580 0 0 {name=M012 L=0.15 W=2 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1840 550 0 0 {name=l64 sig_type=std_logic lab=cg0}
+C {lab_pin.sym} 1840 550 0 0 {name=l64 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1800 580 0 1 {name=l65 sig_type=std_logic lab=off0}
-C {lab_pin.sym} 1840 610 0 0 {name=l66 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 1840 610 0 0 {name=l66 sig_type=std_logic lab=cg0}
 C {lab_pin.sym} 1840 580 0 0 {name=l67 sig_type=std_logic lab=vdd}
 T {seg 0 cascode gate to vdd} 1760 630 0 0 0.2 0.2 {layer=8}
 C {sky130_fd_pr/nfet_01v8.sym} 120 840 0 0 {name=M013 L=0.15 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
@@ -123,15 +123,15 @@ C {lab_pin.sym} 140 870 0 0 {name=l70 sig_type=std_logic lab=vpark}
 C {lab_pin.sym} 140 840 0 0 {name=l71 sig_type=std_logic lab=vss}
 T {seg 0 cascode gate to vpark} 60 890 0 0 0.2 0.2 {layer=8}
 C {sky130_fd_pr/pfet_01v8.sym} 460 840 0 0 {name=M014 L=0.15 W=16 nf=4 mult=1 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 480 810 0 0 {name=l72 sig_type=std_logic lab=sw0}
+C {lab_pin.sym} 480 810 0 0 {name=l72 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 440 840 0 1 {name=l73 sig_type=std_logic lab=off0}
-C {lab_pin.sym} 480 870 0 0 {name=l74 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 480 870 0 0 {name=l74 sig_type=std_logic lab=sw0}
 C {lab_pin.sym} 480 840 0 0 {name=l75 sig_type=std_logic lab=vdd}
 T {seg 0 bias current switch} 400 890 0 0 0.2 0.2 {layer=8}
 C {sky130_fd_pr/pfet_01v8.sym} 800 840 0 0 {name=M015 L=0.5 W=29 nf=2 mult=1 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 820 810 0 0 {name=l76 sig_type=std_logic lab=b0}
+C {lab_pin.sym} 820 810 0 0 {name=l76 sig_type=std_logic lab=sw0}
 C {lab_pin.sym} 780 840 0 1 {name=l77 sig_type=std_logic lab=pb_drv}
-C {lab_pin.sym} 820 870 0 0 {name=l78 sig_type=std_logic lab=sw0}
+C {lab_pin.sym} 820 870 0 0 {name=l78 sig_type=std_logic lab=b0}
 C {lab_pin.sym} 820 840 0 0 {name=l79 sig_type=std_logic lab=vdd}
 T {seg 0 mirror, 0.21 mA at tt} 740 890 0 0 0.2 0.2 {layer=8}
 C {sky130_fd_pr/nfet_01v8.sym} 1140 840 0 0 {name=M016 L=0.15 W=4 nf=2 mult=1 model=nfet_01v8 spiceprefix=X}
@@ -174,9 +174,9 @@ C {lab_pin.sym} 1480 1070 0 0 {name=l101 sig_type=std_logic lab=cg1}
 C {lab_pin.sym} 1480 1130 0 0 {name=l102 sig_type=std_logic lab=vss}
 T {seg 1 cascode gate RF ground} 1420 1150 0 0 0.2 0.2 {layer=8}
 C {sky130_fd_pr/pfet_01v8.sym} 1820 1100 0 0 {name=M110 L=0.15 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1840 1070 0 0 {name=l103 sig_type=std_logic lab=off1}
+C {lab_pin.sym} 1840 1070 0 0 {name=l103 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1800 1100 0 1 {name=l104 sig_type=std_logic lab=seg_on1}
-C {lab_pin.sym} 1840 1130 0 0 {name=l105 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 1840 1130 0 0 {name=l105 sig_type=std_logic lab=off1}
 C {lab_pin.sym} 1840 1100 0 0 {name=l106 sig_type=std_logic lab=vdd}
 T {seg 1 control inverter} 1760 1150 0 0 0.2 0.2 {layer=8}
 C {sky130_fd_pr/nfet_01v8.sym} 120 1360 0 0 {name=M111 L=0.15 W=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
@@ -185,9 +185,9 @@ C {lab_pin.sym} 100 1360 0 1 {name=l108 sig_type=std_logic lab=seg_on1}
 C {lab_pin.sym} 140 1390 0 0 {name=l109 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 140 1360 0 0 {name=l110 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/pfet_01v8.sym} 460 1360 0 0 {name=M112 L=0.15 W=2 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 480 1330 0 0 {name=l111 sig_type=std_logic lab=cg1}
+C {lab_pin.sym} 480 1330 0 0 {name=l111 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 440 1360 0 1 {name=l112 sig_type=std_logic lab=off1}
-C {lab_pin.sym} 480 1390 0 0 {name=l113 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 480 1390 0 0 {name=l113 sig_type=std_logic lab=cg1}
 C {lab_pin.sym} 480 1360 0 0 {name=l114 sig_type=std_logic lab=vdd}
 T {seg 1 cascode gate to vdd} 400 1410 0 0 0.2 0.2 {layer=8}
 C {sky130_fd_pr/nfet_01v8.sym} 800 1360 0 0 {name=M113 L=0.15 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
@@ -197,15 +197,15 @@ C {lab_pin.sym} 820 1390 0 0 {name=l117 sig_type=std_logic lab=vpark}
 C {lab_pin.sym} 820 1360 0 0 {name=l118 sig_type=std_logic lab=vss}
 T {seg 1 cascode gate to vpark} 740 1410 0 0 0.2 0.2 {layer=8}
 C {sky130_fd_pr/pfet_01v8.sym} 1140 1360 0 0 {name=M114 L=0.15 W=16 nf=4 mult=1 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1160 1330 0 0 {name=l119 sig_type=std_logic lab=sw1}
+C {lab_pin.sym} 1160 1330 0 0 {name=l119 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1120 1360 0 1 {name=l120 sig_type=std_logic lab=off1}
-C {lab_pin.sym} 1160 1390 0 0 {name=l121 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 1160 1390 0 0 {name=l121 sig_type=std_logic lab=sw1}
 C {lab_pin.sym} 1160 1360 0 0 {name=l122 sig_type=std_logic lab=vdd}
 T {seg 1 bias current switch} 1080 1410 0 0 0.2 0.2 {layer=8}
 C {sky130_fd_pr/pfet_01v8.sym} 1480 1360 0 0 {name=M115 L=0.5 W=29 nf=2 mult=1 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1500 1330 0 0 {name=l123 sig_type=std_logic lab=b1}
+C {lab_pin.sym} 1500 1330 0 0 {name=l123 sig_type=std_logic lab=sw1}
 C {lab_pin.sym} 1460 1360 0 1 {name=l124 sig_type=std_logic lab=pb_drv}
-C {lab_pin.sym} 1500 1390 0 0 {name=l125 sig_type=std_logic lab=sw1}
+C {lab_pin.sym} 1500 1390 0 0 {name=l125 sig_type=std_logic lab=b1}
 C {lab_pin.sym} 1500 1360 0 0 {name=l126 sig_type=std_logic lab=vdd}
 T {seg 1 mirror, 0.21 mA at tt} 1420 1410 0 0 0.2 0.2 {layer=8}
 C {sky130_fd_pr/nfet_01v8.sym} 1820 1360 0 0 {name=M116 L=0.15 W=4 nf=2 mult=1 model=nfet_01v8 spiceprefix=X}
@@ -248,9 +248,9 @@ C {lab_pin.sym} 120 1850 0 0 {name=l148 sig_type=std_logic lab=cg2}
 C {lab_pin.sym} 120 1910 0 0 {name=l149 sig_type=std_logic lab=vss}
 T {seg 2 cascode gate RF ground} 60 1930 0 0 0.2 0.2 {layer=8}
 C {sky130_fd_pr/pfet_01v8.sym} 460 1880 0 0 {name=M210 L=0.15 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 480 1850 0 0 {name=l150 sig_type=std_logic lab=off2}
+C {lab_pin.sym} 480 1850 0 0 {name=l150 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 440 1880 0 1 {name=l151 sig_type=std_logic lab=seg_on2}
-C {lab_pin.sym} 480 1910 0 0 {name=l152 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 480 1910 0 0 {name=l152 sig_type=std_logic lab=off2}
 C {lab_pin.sym} 480 1880 0 0 {name=l153 sig_type=std_logic lab=vdd}
 T {seg 2 control inverter} 400 1930 0 0 0.2 0.2 {layer=8}
 C {sky130_fd_pr/nfet_01v8.sym} 800 1880 0 0 {name=M211 L=0.15 W=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
@@ -259,9 +259,9 @@ C {lab_pin.sym} 780 1880 0 1 {name=l155 sig_type=std_logic lab=seg_on2}
 C {lab_pin.sym} 820 1910 0 0 {name=l156 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 820 1880 0 0 {name=l157 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/pfet_01v8.sym} 1140 1880 0 0 {name=M212 L=0.15 W=2 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1160 1850 0 0 {name=l158 sig_type=std_logic lab=cg2}
+C {lab_pin.sym} 1160 1850 0 0 {name=l158 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1120 1880 0 1 {name=l159 sig_type=std_logic lab=off2}
-C {lab_pin.sym} 1160 1910 0 0 {name=l160 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 1160 1910 0 0 {name=l160 sig_type=std_logic lab=cg2}
 C {lab_pin.sym} 1160 1880 0 0 {name=l161 sig_type=std_logic lab=vdd}
 T {seg 2 cascode gate to vdd} 1080 1930 0 0 0.2 0.2 {layer=8}
 C {sky130_fd_pr/nfet_01v8.sym} 1480 1880 0 0 {name=M213 L=0.15 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
@@ -271,15 +271,15 @@ C {lab_pin.sym} 1500 1910 0 0 {name=l164 sig_type=std_logic lab=vpark}
 C {lab_pin.sym} 1500 1880 0 0 {name=l165 sig_type=std_logic lab=vss}
 T {seg 2 cascode gate to vpark} 1420 1930 0 0 0.2 0.2 {layer=8}
 C {sky130_fd_pr/pfet_01v8.sym} 1820 1880 0 0 {name=M214 L=0.15 W=16 nf=4 mult=1 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1840 1850 0 0 {name=l166 sig_type=std_logic lab=sw2}
+C {lab_pin.sym} 1840 1850 0 0 {name=l166 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1800 1880 0 1 {name=l167 sig_type=std_logic lab=off2}
-C {lab_pin.sym} 1840 1910 0 0 {name=l168 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 1840 1910 0 0 {name=l168 sig_type=std_logic lab=sw2}
 C {lab_pin.sym} 1840 1880 0 0 {name=l169 sig_type=std_logic lab=vdd}
 T {seg 2 bias current switch} 1760 1930 0 0 0.2 0.2 {layer=8}
 C {sky130_fd_pr/pfet_01v8.sym} 120 2140 0 0 {name=M215 L=0.5 W=29 nf=2 mult=1 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 140 2110 0 0 {name=l170 sig_type=std_logic lab=b2}
+C {lab_pin.sym} 140 2110 0 0 {name=l170 sig_type=std_logic lab=sw2}
 C {lab_pin.sym} 100 2140 0 1 {name=l171 sig_type=std_logic lab=pb_drv}
-C {lab_pin.sym} 140 2170 0 0 {name=l172 sig_type=std_logic lab=sw2}
+C {lab_pin.sym} 140 2170 0 0 {name=l172 sig_type=std_logic lab=b2}
 C {lab_pin.sym} 140 2140 0 0 {name=l173 sig_type=std_logic lab=vdd}
 T {seg 2 mirror, 0.21 mA at tt} 60 2190 0 0 0.2 0.2 {layer=8}
 C {sky130_fd_pr/nfet_01v8.sym} 460 2140 0 0 {name=M216 L=0.15 W=4 nf=2 mult=1 model=nfet_01v8 spiceprefix=X}
