@@ -4,92 +4,118 @@ K {}
 V {}
 S {}
 E {}
-T {bias_gen    switched mirror bias} -40 -200 0 0 0.6 0.6 {}
-C {ipin.sym} -200 -100 0 0 {name=p1 lab=iref}
-C {ipin.sym} -200 -70 0 0 {name=p2 lab=en}
-C {ipin.sym} -200 -40 0 0 {name=p3 lab=en_b}
-C {opin.sym} -200 -10 0 0 {name=p4 lab=pb_drv}
-C {opin.sym} -200 20 0 0 {name=p5 lab=vb_ps}
-C {opin.sym} -200 50 0 0 {name=p6 lab=vpark}
-C {iopin.sym} -200 80 0 0 {name=p7 lab=vdd}
-C {iopin.sym} -200 110 0 0 {name=p8 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 120 60 0 0 {name=M1 L=0.15 W=20 nf=10 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 140 30 0 0 {name=l1 sig_type=std_logic lab=iref}
-C {lab_pin.sym} 100 60 0 1 {name=l2 sig_type=std_logic lab=en}
-C {lab_pin.sym} 140 90 0 0 {name=l3 sig_type=std_logic lab=nref}
-C {lab_pin.sym} 140 60 0 0 {name=l4 sig_type=std_logic lab=vss}
-T {reference switch, 20 um so it passes 20 uA at ss_cold} 60 110 0 0 0.2 0.2 {layer=8}
-C {sky130_fd_pr/nfet_01v8.sym} 460 60 0 0 {name=M2 L=1 W=8 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 480 30 0 0 {name=l5 sig_type=std_logic lab=nref}
-C {lab_pin.sym} 440 60 0 1 {name=l6 sig_type=std_logic lab=nref}
-C {lab_pin.sym} 480 90 0 0 {name=l7 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 480 60 0 0 {name=l8 sig_type=std_logic lab=vss}
-T {reference diode, 20 uA} 400 110 0 0 0.2 0.2 {layer=8}
-C {sky130_fd_pr/nfet_01v8.sym} 800 60 0 0 {name=M3 L=1 W=8 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 820 30 0 0 {name=l9 sig_type=std_logic lab=pb_drv}
-C {lab_pin.sym} 780 60 0 1 {name=l10 sig_type=std_logic lab=nref}
-C {lab_pin.sym} 820 90 0 0 {name=l11 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 820 60 0 0 {name=l12 sig_type=std_logic lab=vss}
-T {1:1 into the pmos mirror} 740 110 0 0 0.2 0.2 {layer=8}
-C {sky130_fd_pr/pfet_01v8.sym} 1140 60 0 0 {name=M4 L=1 W=4 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1160 30 0 0 {name=l13 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 1120 60 0 1 {name=l14 sig_type=std_logic lab=pb_drv}
-C {lab_pin.sym} 1160 90 0 0 {name=l15 sig_type=std_logic lab=pb_drv}
-C {lab_pin.sym} 1160 60 0 0 {name=l16 sig_type=std_logic lab=vdd}
-T {pmos diode, 20 uA, also the driver segment mirrors} 1080 110 0 0 0.2 0.2 {layer=8}
-C {sky130_fd_pr/pfet_01v8.sym} 1480 60 0 0 {name=M6 L=1 W=28 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1500 30 0 0 {name=l17 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 1460 60 0 1 {name=l18 sig_type=std_logic lab=pb_drv}
-C {lab_pin.sym} 1500 90 0 0 {name=l19 sig_type=std_logic lab=vb_ps}
-C {lab_pin.sym} 1500 60 0 0 {name=l20 sig_type=std_logic lab=vdd}
-T {140 uA into the power replica} 1420 110 0 0 0.2 0.2 {layer=8}
-C {sky130_fd_pr/pfet_01v8.sym} 120 320 0 0 {name=M7 L=1 W=2 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 140 290 0 0 {name=l21 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 100 320 0 1 {name=l22 sig_type=std_logic lab=pb_drv}
-C {lab_pin.sym} 140 350 0 0 {name=l23 sig_type=std_logic lab=vpark}
-C {lab_pin.sym} 140 320 0 0 {name=l24 sig_type=std_logic lab=vdd}
-T {10 uA park current} 60 370 0 0 0.2 0.2 {layer=8}
-C {sky130_fd_pr/nfet_01v8.sym} 460 320 0 0 {name=M9 L=0.15 W=8 nf=4 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 480 290 0 0 {name=l25 sig_type=std_logic lab=vb_ps}
-C {lab_pin.sym} 440 320 0 1 {name=l26 sig_type=std_logic lab=vb_ps}
-C {lab_pin.sym} 480 350 0 0 {name=l27 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 480 320 0 0 {name=l28 sig_type=std_logic lab=vss}
-T {power finger replica, 2 um fingers} 400 370 0 0 0.2 0.2 {layer=8}
-C {sky130_fd_pr/nfet_01v8.sym} 800 320 0 0 {name=M10 L=1 W=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 820 290 0 0 {name=l29 sig_type=std_logic lab=vpark}
-C {lab_pin.sym} 780 320 0 1 {name=l30 sig_type=std_logic lab=vpark}
-C {lab_pin.sym} 820 350 0 0 {name=l31 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 820 320 0 0 {name=l32 sig_type=std_logic lab=vss}
-T {vpark about 0.8 V} 740 370 0 0 0.2 0.2 {layer=8}
-C {sky130_fd_pr/nfet_01v8.sym} 1140 320 0 0 {name=M11 L=0.15 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1160 290 0 0 {name=l33 sig_type=std_logic lab=nref}
-C {lab_pin.sym} 1120 320 0 1 {name=l34 sig_type=std_logic lab=en_b}
-C {lab_pin.sym} 1160 350 0 0 {name=l35 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 1160 320 0 0 {name=l36 sig_type=std_logic lab=vss}
-T {sleep pull-down} 1080 370 0 0 0.2 0.2 {layer=8}
-C {sky130_fd_pr/pfet_01v8.sym} 1480 320 0 0 {name=M12 L=0.15 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1500 290 0 0 {name=l37 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 1460 320 0 1 {name=l38 sig_type=std_logic lab=en}
-C {lab_pin.sym} 1500 350 0 0 {name=l39 sig_type=std_logic lab=pb_drv}
-C {lab_pin.sym} 1500 320 0 0 {name=l40 sig_type=std_logic lab=vdd}
-T {sleep pull-up} 1420 370 0 0 0.2 0.2 {layer=8}
-C {sky130_fd_pr/nfet_01v8.sym} 120 580 0 0 {name=M14 L=0.15 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 140 550 0 0 {name=l41 sig_type=std_logic lab=vb_ps}
-C {lab_pin.sym} 100 580 0 1 {name=l42 sig_type=std_logic lab=en_b}
-C {lab_pin.sym} 140 610 0 0 {name=l43 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 140 580 0 0 {name=l44 sig_type=std_logic lab=vss}
-T {sleep pull-down} 60 630 0 0 0.2 0.2 {layer=8}
-C {sky130_fd_pr/nfet_01v8.sym} 460 580 0 0 {name=M15 L=0.15 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 480 550 0 0 {name=l45 sig_type=std_logic lab=vpark}
-C {lab_pin.sym} 440 580 0 1 {name=l46 sig_type=std_logic lab=en_b}
-C {lab_pin.sym} 480 610 0 0 {name=l47 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 480 580 0 0 {name=l48 sig_type=std_logic lab=vss}
-T {sleep pull-down} 400 630 0 0 0.2 0.2 {layer=8}
-C {devices/capa.sym} 800 580 0 0 {name=Cw2 value=10f m=1}
-C {lab_pin.sym} 800 550 0 0 {name=l49 sig_type=std_logic lab=vb_ps}
-C {lab_pin.sym} 800 610 0 0 {name=l50 sig_type=std_logic lab=vss}
-T {wire load estimate} 740 630 0 0 0.2 0.2 {layer=8}
-C {devices/capa.sym} 1140 580 0 0 {name=Cw3 value=20f m=1}
-C {lab_pin.sym} 1140 550 0 0 {name=l51 sig_type=std_logic lab=pb_drv}
-C {lab_pin.sym} 1140 610 0 0 {name=l52 sig_type=std_logic lab=vss}
-T {wire load estimate, runs to the driver array} 1080 630 0 0 0.2 0.2 {layer=8}
+T {------------------------------------------------------------
+bias_gen    switched mirror bias
+------------------------------------------------------------} -160 -480 0 0 0.4 0.4 {}
+C {ipin.sym} -160 -80 0 0 {name=p1 lab=iref}
+C {ipin.sym} -160 0 0 0 {name=p2 lab=en}
+C {ipin.sym} -160 200 0 0 {name=p3 lab=en_b}
+C {opin.sym} 620 0 0 0 {name=p4 lab=pb_drv}
+C {opin.sym} 880 0 0 0 {name=p5 lab=vb_ps}
+C {opin.sym} 1460 0 0 0 {name=p6 lab=vpark}
+C {iopin.sym} -160 -300 2 0 {name=p7 lab=vdd}
+C {iopin.sym} -160 320 2 0 {name=p8 lab=vss}
+N -160 -300 -120 -300 {lab=vdd}
+C {devices/vdd.sym} -120 -300 0 0 {name=l1 lab=vdd global=false}
+N -160 320 -120 320 {lab=vss}
+C {devices/gnd.sym} -120 320 0 0 {name=l2 lab=vss global=false}
+N -160 -80 220 -80 {lab=iref}
+N 220 -80 220 -30 {lab=iref}
+N -160 0 180 0 {lab=en}
+C {sky130_fd_pr/nfet3_01v8.sym} 200 0 0 0 {name=M1 L=0.15 W=20 nf=10 body=vss mult=1 model=nfet_01v8 spiceprefix=X}
+T {reference switch, 20 um
+so it passes 20 uA at ss_cold} 240 40 0 0 0.2 0.2 {layer=8}
+N 220 30 220 110 {lab=nref}
+N 220 110 220 140 {lab=nref}
+N 220 140 220 170 {lab=nref}
+C {lab_wire.sym} 220 80 3 0 {name=l3 sig_type=std_logic lab=nref}
+N 220 110 300 110 {lab=nref}
+N 300 110 300 200 {lab=nref}
+C {sky130_fd_pr/nfet3_01v8.sym} 240 200 0 1 {name=M2 L=1 W=8 nf=1 body=vss mult=1 model=nfet_01v8 spiceprefix=X}
+C {devices/gnd.sym} 220 230 0 0 {name=l4 lab=vss global=false}
+T {reference diode, 20 uA} 160 260 0 0 0.2 0.2 {layer=8}
+N 260 200 300 200 {lab=nref}
+N 300 200 440 200 {lab=nref}
+C {sky130_fd_pr/nfet3_01v8.sym} 460 200 0 0 {name=M3 L=1 W=8 nf=1 body=vss mult=1 model=nfet_01v8 spiceprefix=X}
+C {devices/gnd.sym} 480 230 0 0 {name=l5 lab=vss global=false}
+T {1:1 into the pmos mirror} 420 260 0 0 0.2 0.2 {layer=8}
+N -160 200 20 200 {lab=en_b}
+C {sky130_fd_pr/nfet3_01v8.sym} 40 200 0 0 {name=M11 L=0.15 W=1 nf=1 body=vss mult=1 model=nfet_01v8 spiceprefix=X}
+N 60 170 60 140 {lab=nref}
+N 60 140 220 140 {lab=nref}
+C {devices/gnd.sym} 60 230 0 0 {name=l6 lab=vss global=false}
+T {sleep pull-down} 0 260 0 0 0.2 0.2 {layer=8}
+C {sky130_fd_pr/pfet3_01v8.sym} 500 -200 0 1 {name=M4 L=1 W=4 nf=1 body=vdd mult=1 model=pfet_01v8 spiceprefix=X}
+C {devices/vdd.sym} 480 -230 0 0 {name=l7 lab=vdd global=false}
+T {pmos diode, 20 uA, also
+the driver segment mirrors} 420 -320 0 0 0.2 0.2 {layer=8}
+N 480 -170 480 -140 {lab=pb_drv}
+N 480 -140 480 -110 {lab=pb_drv}
+N 480 -110 480 0 {lab=pb_drv}
+N 480 0 480 170 {lab=pb_drv}
+N 480 -110 560 -110 {lab=pb_drv}
+N 560 -110 560 -200 {lab=pb_drv}
+N 520 -200 560 -200 {lab=pb_drv}
+N 560 -200 700 -200 {lab=pb_drv}
+C {sky130_fd_pr/pfet3_01v8.sym} 280 -200 0 0 {name=M12 L=0.15 W=1 nf=1 body=vdd mult=1 model=pfet_01v8 spiceprefix=X}
+C {devices/vdd.sym} 300 -230 0 0 {name=l8 lab=vdd global=false}
+C {lab_pin.sym} 220 -200 0 0 {name=l9 sig_type=std_logic lab=en}
+N 220 -200 260 -200 {lab=en}
+N 300 -170 300 -140 {lab=pb_drv}
+N 300 -140 480 -140 {lab=pb_drv}
+T {sleep pull-up} 240 -320 0 0 0.2 0.2 {layer=8}
+N 480 0 560 0 {lab=pb_drv}
+N 560 0 620 0 {lab=pb_drv}
+C {devices/capa.sym} 560 30 0 0 {name=Cw3 value=20f m=1}
+C {devices/gnd.sym} 560 60 0 0 {name=l10 lab=vss global=false}
+T {wire load estimate,
+runs to the driver array} 520 80 0 0 0.2 0.2 {layer=8}
+C {sky130_fd_pr/pfet3_01v8.sym} 720 -200 0 0 {name=M6 L=1 W=28 nf=1 body=vdd mult=1 model=pfet_01v8 spiceprefix=X}
+C {devices/vdd.sym} 740 -230 0 0 {name=l11 lab=vdd global=false}
+T {power replica feed, 122 uA at tt} 680 -320 0 0 0.2 0.2 {layer=8}
+N 740 -170 740 0 {lab=vb_ps}
+N 740 0 740 110 {lab=vb_ps}
+N 740 110 740 140 {lab=vb_ps}
+N 740 140 740 170 {lab=vb_ps}
+N 740 110 680 110 {lab=vb_ps}
+N 680 110 680 200 {lab=vb_ps}
+N 680 200 700 200 {lab=vb_ps}
+C {sky130_fd_pr/nfet3_01v8.sym} 720 200 0 0 {name=M9 L=0.15 W=8 nf=4 body=vss mult=1 model=nfet_01v8 spiceprefix=X}
+C {devices/gnd.sym} 740 230 0 0 {name=l12 lab=vss global=false}
+T {power finger replica,
+2 um fingers} 680 260 0 0 0.2 0.2 {layer=8}
+N 740 0 820 0 {lab=vb_ps}
+N 820 0 880 0 {lab=vb_ps}
+C {devices/capa.sym} 820 30 0 0 {name=Cw2 value=10f m=1}
+C {devices/gnd.sym} 820 60 0 0 {name=l13 lab=vss global=false}
+T {wire load estimate} 780 80 0 0 0.2 0.2 {layer=8}
+C {sky130_fd_pr/nfet3_01v8.sym} 960 200 0 0 {name=M14 L=0.15 W=1 nf=1 body=vss mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 900 200 0 0 {name=l14 sig_type=std_logic lab=en_b}
+N 900 200 940 200 {lab=en_b}
+N 980 170 980 140 {lab=vb_ps}
+N 980 140 740 140 {lab=vb_ps}
+C {devices/gnd.sym} 980 230 0 0 {name=l15 lab=vss global=false}
+T {sleep pull-down} 920 260 0 0 0.2 0.2 {layer=8}
+C {sky130_fd_pr/pfet3_01v8.sym} 1120 -200 0 0 {name=M7 L=1 W=2 nf=1 body=vdd mult=1 model=pfet_01v8 spiceprefix=X}
+C {devices/vdd.sym} 1140 -230 0 0 {name=l16 lab=vdd global=false}
+C {lab_pin.sym} 1060 -200 0 0 {name=l17 sig_type=std_logic lab=pb_drv}
+N 1060 -200 1100 -200 {lab=pb_drv}
+T {10 uA park current} 1080 -320 0 0 0.2 0.2 {layer=8}
+N 1140 -170 1140 0 {lab=vpark}
+N 1140 0 1140 110 {lab=vpark}
+N 1140 110 1140 140 {lab=vpark}
+N 1140 140 1140 170 {lab=vpark}
+N 1140 110 1080 110 {lab=vpark}
+N 1080 110 1080 200 {lab=vpark}
+N 1080 200 1100 200 {lab=vpark}
+C {sky130_fd_pr/nfet3_01v8.sym} 1120 200 0 0 {name=M10 L=1 W=2 nf=1 body=vss mult=1 model=nfet_01v8 spiceprefix=X}
+C {devices/gnd.sym} 1140 230 0 0 {name=l18 lab=vss global=false}
+T {vpark about 0.8 V} 1080 260 0 0 0.2 0.2 {layer=8}
+C {sky130_fd_pr/nfet3_01v8.sym} 1340 200 0 0 {name=M15 L=0.15 W=1 nf=1 body=vss mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1280 200 0 0 {name=l19 sig_type=std_logic lab=en_b}
+N 1280 200 1320 200 {lab=en_b}
+N 1360 170 1360 140 {lab=vpark}
+N 1360 140 1140 140 {lab=vpark}
+C {devices/gnd.sym} 1360 230 0 0 {name=l20 lab=vss global=false}
+T {sleep pull-down} 1300 260 0 0 0.2 0.2 {layer=8}
+N 1140 0 1460 0 {lab=vpark}
