@@ -121,7 +121,9 @@ rose to 133 ns (wake bench). The branch therefore stays an L = 0.5 device
 sized at tt, and it gives 80% of that current at ss_cold. With the new
 replicas the wake-up at ss_cold is 113 ns (wake bench), and S21 in the top
 mode is 21.7 dB at tt and 21.8 dB at ss_cold with a least step of 1.49 dB
-(gain bench).
+(gain bench). With the lower unit current the transistor 1-dB point at tt
+fell from 7.42 to 7.27 dBm (power bench with its present reference gain,
+which the figures of note 9 predate).
 
 9. Open
 =======
