@@ -55,13 +55,22 @@ test:
 
 check: views test signoff
 
-# The verdict is the last line; OPEN means every failure is on the pending list
+# Every configuration in signoff/ runs whole. The verdict is each run's last
+# line, and OPEN means that every failure is on the pending list.
+SIGNOFF_CONFIGS = $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+
 signoff: views
 	mkdir -p build
-	signoff run $(CONFIG) 2>&1 | tee build/signoff.log
-	@echo "== signoff/pending"
-	@cat signoff/pending
-	@tail -n 1 build/signoff.log | grep -Eq '^SIGNOFF (PASS|OPEN)( |$$)'
+	@status=0; \
+	for config in $(SIGNOFF_CONFIGS); do \
+		name=$$(basename $$config .toml); \
+		echo "== signoff run $$config"; \
+		signoff run $$config 2>&1 | tee build/signoff.$$name.log; \
+		tail -n 1 build/signoff.$$name.log | grep -Eq '^SIGNOFF (PASS|OPEN)( |$$)' || status=1; \
+	done; \
+	echo "== signoff/pending"; \
+	cat signoff/pending; \
+	exit $$status
 
 # ============================================================================
 # Records

@@ -10,8 +10,9 @@ Step PA design review
 ===========
 
 The plan was reviewed before design work by reviewers who had only the
-specification and the plan, and it was fixed before any block was drawn.
-A second reading of the plan and the specification added R8. The table
+specification and the plan, and it was fixed before any block was drawn. A
+second reading of the plan and the specification added R8, and a reading of
+the re-sized power stage and the drawn array added R9 to R12. The table
 below keeps each finding with its failing case, its severity, the fix and
 the test or run that covers it. A cover that names a later part is not yet
 in place, and its part stands in ``signoff/pending``.
@@ -93,6 +94,39 @@ in place, and its part stands in ``signoff/pending``.
        stress at 8 dBm is a row of the project.
      - drive bench (``m5_drv_cas_off_vds_v``) and the ``device_stress``
        row at ff_hot and ff_cold.
+   * - R9
+     - ss_hot, 1-dB point. The first cut already peaked at 31 mA, and a
+       stage widened 1.3 times into 32 ohm reached 7.6 dBm at rf_out.
+     - high
+     - Both devices doubled or more (bottom 2 x 480 um, top 4 x 480 um),
+       supply budget recomputed at 27 mA.
+     - ``p1db_transistors`` row (power bench) at every corner and at
+       ``ss_lowrc_hot``, and the ``supply_current`` row at tt.
+   * - R10
+     - ss_hot, 1-dB point. The drain swings only about 0.75 V at the 1-dB
+       point, so 32 ohm gives about 8.9 dBm, and 8.3 dBm without a retuned
+       interstage.
+     - medium
+     - L section to 27.7 ohm with its loss counted, interstage coil
+       retuned to 3.1 nH with a 6.4 pF coupling capacitor.
+     - power bench at every corner, ``make crossings``
+       (``doc/records/crossings.txt``), gain bench.
+   * - R11
+     - The power sweep's reference at -24 dBm is 0.04 to 0.19 dB
+       compressed, so the 1-dB point reads 0.2 to 0.8 dB high.
+     - medium
+     - Reference at -40 dBm, at least 20 dB below the 1-dB point, and its
+       difference from the small-signal S21 printed.
+     - ``test_rapp_curve_1db_point`` and
+       ``test_reference_too_close_to_compression`` in
+       ``tests/test_measure.py``, and the ``power_reference`` row.
+   * - R12
+     - A MIM capacitor over the driver couples g to d around the
+       cascodes, and mu is judged on the schematic.
+     - medium
+     - MIM capacitors beside the array in the drawn layout.
+     - stability bench once on the extracted array
+       (``doc/records/stability_extracted.txt``).
 
 2. Architecture changes
 =======================
@@ -105,6 +139,11 @@ capacitor, and its gate bias resistor becomes a 200 ohm shunt that sets the
 real part of the input. The off state of a segment is now defined by three
 devices instead of one (cascode gate at vpark, input gate at vss, cascode
 source clamped to vpark).
+
+A third change came with the re-sized power stage. RF at the power stage
+gate reached vb_ps through its gate feed and was rectified by the power
+replica, which pulled the class-AB bias down under drive. A 2 pF capacitor
+from vb_ps to vss now sits at the gate feed, inside interstage_match.
 
 A second change was found in design. A shunt coil at the driver drain with
 a series coupling capacitor forms a capacitive divider to the power stage
