@@ -29,14 +29,17 @@ The signal path and its controls are shown below.
 | gain_ctrl | `rtl/gain_ctrl.sv` | decoder, synthesised to sky130_fd_sc_hd cells |
 | bias_gen | `xschem/bias_gen.sch` | reference switch, nmos and pmos mirrors, power stage replica, vpark, sleep switches |
 | input_match | `xschem/input_match.sch` | series coil, shunt MIM capacitor, 200 ohm shunt |
-| driver_array | `xschem/driver_array.sch` | six unit cascode pairs in segments of 1, 2 and 3, with per-segment coupling, switched bias branch, cascode gate inverter and source park clamp |
-| interstage_match | `xschem/interstage_match.sch` | load coil, damping resistor, coupling MIM capacitor, gate feed from vb_ps |
-| power_stage | `xschem/power_stage.sch` | 480 um common-source device under a 720 um cascode, stack gate resistor and capacitor |
-| output_match | `xschem/output_match.sch` | choke, shunt and series MIM capacitors, 2 kohm bleed |
+| driver_array | `xschem/driver_array.sch`, drawn in `layout/driver_array.tcl` | six unit cascode pairs in segments of 1, 2 and 3, with per-segment coupling, switched bias branch, two-finger replica, cascode gate inverter and source park clamp |
+| interstage_match | `xschem/interstage_match.sch` | load coil, damping resistor, 6.4 pF coupling MIM capacitor, 2 kohm gate feed from vb_ps with a 2 pF decoupling capacitor |
+| power_stage | `xschem/power_stage.sch` | 960 um common-source device (2 x 480 um) under a 1920 um cascode (4 x 480 um), stack gate resistor and 1.8 pF capacitor |
+| output_match | `xschem/output_match.sch` | choke, series MIM capacitor and shunt coil, an L section from 50 ohm to 27.7 ohm at the drain |
 | step_pa | `spice/step_pa.spice` | top level, with weak pull-downs on the logic pins |
 
-Coils lie off the drawn core and are modelled as an inductor with a series
-resistor for a Q of 10 at 2.44 GHz.
+Only driver_array is drawn. It is laid out by one Magic script, and its
+extracted netlist (capacitance only) replaces its schematic in every
+bench. The other blocks are simulated from their schematics with
+estimated wire loads. Coils lie off the drawn core and are modelled as an
+inductor with a series resistor for a Q of 10 at 2.44 GHz.
 
 ## 2. Pins
 
