@@ -152,14 +152,6 @@ C {lab_pin.sym} 1800 840 0 1 {name=l89 sig_type=std_logic lab=off0}
 C {lab_pin.sym} 1840 870 0 0 {name=l90 sig_type=std_logic lab=vpark}
 C {lab_pin.sym} 1840 840 0 0 {name=l91 sig_type=std_logic lab=vss}
 T {seg 0 source park clamp} 1760 890 0 0 0.2 0.2 {layer=8}
-C {devices/capa.sym} 120 1100 0 0 {name=Cw00 value=5f m=1}
-C {lab_pin.sym} 120 1070 0 0 {name=l92 sig_type=std_logic lab=x0}
-C {lab_pin.sym} 120 1130 0 0 {name=l93 sig_type=std_logic lab=vss}
-T {wire load estimate} 60 1150 0 0 0.2 0.2 {layer=8}
-C {devices/capa.sym} 460 1100 0 0 {name=Cw01 value=5f m=1}
-C {lab_pin.sym} 460 1070 0 0 {name=l94 sig_type=std_logic lab=g0}
-C {lab_pin.sym} 460 1130 0 0 {name=l95 sig_type=std_logic lab=vss}
-T {wire load estimate} 400 1150 0 0 0.2 0.2 {layer=8}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 800 1100 0 0 {name=C10 W=11 L=11 MF=1 model=cap_mim_m3_1 spiceprefix=X}
 C {lab_pin.sym} 800 1070 0 0 {name=l96 sig_type=std_logic lab=g}
 C {lab_pin.sym} 800 1130 0 0 {name=l97 sig_type=std_logic lab=g1}
@@ -226,14 +218,6 @@ C {lab_pin.sym} 440 1620 0 1 {name=l136 sig_type=std_logic lab=off1}
 C {lab_pin.sym} 480 1650 0 0 {name=l137 sig_type=std_logic lab=vpark}
 C {lab_pin.sym} 480 1620 0 0 {name=l138 sig_type=std_logic lab=vss}
 T {seg 1 source park clamp} 400 1670 0 0 0.2 0.2 {layer=8}
-C {devices/capa.sym} 800 1620 0 0 {name=Cw10 value=5f m=1}
-C {lab_pin.sym} 800 1590 0 0 {name=l139 sig_type=std_logic lab=x1}
-C {lab_pin.sym} 800 1650 0 0 {name=l140 sig_type=std_logic lab=vss}
-T {wire load estimate} 740 1670 0 0 0.2 0.2 {layer=8}
-C {devices/capa.sym} 1140 1620 0 0 {name=Cw11 value=5f m=1}
-C {lab_pin.sym} 1140 1590 0 0 {name=l141 sig_type=std_logic lab=g1}
-C {lab_pin.sym} 1140 1650 0 0 {name=l142 sig_type=std_logic lab=vss}
-T {wire load estimate} 1080 1670 0 0 0.2 0.2 {layer=8}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1480 1620 0 0 {name=C20 W=14 L=14 MF=1 model=cap_mim_m3_1 spiceprefix=X}
 C {lab_pin.sym} 1480 1590 0 0 {name=l143 sig_type=std_logic lab=g}
 C {lab_pin.sym} 1480 1650 0 0 {name=l144 sig_type=std_logic lab=g2}
@@ -300,15 +284,3 @@ C {lab_pin.sym} 1120 2140 0 1 {name=l183 sig_type=std_logic lab=off2}
 C {lab_pin.sym} 1160 2170 0 0 {name=l184 sig_type=std_logic lab=vpark}
 C {lab_pin.sym} 1160 2140 0 0 {name=l185 sig_type=std_logic lab=vss}
 T {seg 2 source park clamp} 1080 2190 0 0 0.2 0.2 {layer=8}
-C {devices/capa.sym} 1480 2140 0 0 {name=Cw20 value=5f m=1}
-C {lab_pin.sym} 1480 2110 0 0 {name=l186 sig_type=std_logic lab=x2}
-C {lab_pin.sym} 1480 2170 0 0 {name=l187 sig_type=std_logic lab=vss}
-T {wire load estimate} 1420 2190 0 0 0.2 0.2 {layer=8}
-C {devices/capa.sym} 1820 2140 0 0 {name=Cw21 value=5f m=1}
-C {lab_pin.sym} 1820 2110 0 0 {name=l188 sig_type=std_logic lab=g2}
-C {lab_pin.sym} 1820 2170 0 0 {name=l189 sig_type=std_logic lab=vss}
-T {wire load estimate} 1760 2190 0 0 0.2 0.2 {layer=8}
-C {devices/capa.sym} 120 2400 0 0 {name=Cw0 value=30f m=1}
-C {lab_pin.sym} 120 2370 0 0 {name=l190 sig_type=std_logic lab=d}
-C {lab_pin.sym} 120 2430 0 0 {name=l191 sig_type=std_logic lab=vss}
-T {wire load estimate} 60 2450 0 0 0.2 0.2 {layer=8}
