@@ -10,7 +10,7 @@ NETLISTS = $(CELLS:%=build/netlist/%.spice)
 BENCHES  = gain stability wake drive power
 CONFIG   = signoff/step_pa.toml
 
-.PHONY: all views typical test check signoff record-power-ss_hot clean
+.PHONY: all views layout layout-png typical test check signoff signoff-array record-power-ss_hot clean
 .DELETE_ON_ERROR:
 
 all: views typical
@@ -28,6 +28,30 @@ build/netlist/%.spice: xschem/%.sch xschem/xschemrc
 	grep -q '^\.subckt $* ' $@
 
 include mk/gain_ctrl.mk
+
+# ============================================================================
+# Layout
+# ============================================================================
+
+MAGICRC = $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+
+layout: build/layout/driver_array.gds
+
+# Magic writes every cell it generated beside the top cell, so the folder
+# is emptied first to drop cells of an older revision. Magic exits with 0
+# when the script stops on an error, so its log is read as well.
+build/layout/driver_array.gds: layout/driver_array.tcl
+	rm -rf build/layout
+	mkdir -p build/layout
+	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/driver_array.tcl \
+		< /dev/null > magic.log 2>&1 || { cat magic.log; exit 1; }
+	@if grep -q '^Error' build/layout/magic.log; then cat build/layout/magic.log; exit 1; fi
+	test -s build/layout/driver_array.mag
+	test -s $@
+
+layout-png: build/layout/driver_array.gds scripts/layout_png.py
+	python3 scripts/layout_png.py $< doc/driver_array_layout.png \
+		--note "Made by scripts/layout_png.py (make layout-png) from build/layout/driver_array.gds"
 
 # ============================================================================
 # Typical corner
@@ -49,15 +73,21 @@ typical: views
 test:
 	python3 -m unittest discover -s tests -p 'test_*.py'
 
-check: views test signoff
+check: views test signoff-array signoff
 
 # The verdict is the last line; OPEN means every failure is on the pending list
-signoff: views
+signoff: views layout
 	mkdir -p build
 	signoff run $(CONFIG) 2>&1 | tee build/signoff.log
 	@echo "== signoff/pending"
 	@cat signoff/pending
 	@tail -n 1 build/signoff.log | grep -Eq '^SIGNOFF (PASS|OPEN)( |$$)'
+
+# Layout checks and the array's own row, signed off only by a full pass
+signoff-array: views layout
+	mkdir -p build
+	signoff run signoff/driver_array.toml 2>&1 | tee build/signoff-array.log
+	@tail -n 1 build/signoff-array.log | grep -Eq '^SIGNOFF PASS( |$$)'
 
 # ============================================================================
 # Records
