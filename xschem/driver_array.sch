@@ -27,9 +27,6 @@ N 3080 -160 3300 -160 {lab=d}
 N 3300 -160 3520 -160 {lab=d}
 N 3520 -160 3980 -160 {lab=d}
 N 3980 -160 4080 -160 {lab=d}
-C {devices/capa.sym} 3980 -130 0 0 {name=Cw0 value=30f m=1}
-C {devices/gnd.sym} 3980 -100 0 0 {name=l3 lab=vss global=false}
-T {wire load estimate} 3940 -80 0 0 0.2 0.2 {layer=8}
 N -200 920 0 920 {lab=g}
 N 0 920 1360 920 {lab=g}
 N 1360 920 2720 920 {lab=g}
@@ -47,9 +44,6 @@ T {unit input, 0.8 mA at 50 uA/um} 370 220 0 0 0.2 0.2 {layer=8}
 C {lab_wire.sym} 420 80 0 0 {name=l6 sig_type=std_logic lab=x0}
 N 360 80 480 80 {lab=x0}
 N 480 80 680 80 {lab=x0}
-C {devices/capa.sym} 480 110 0 0 {name=Cw00 value=5f m=1}
-C {devices/gnd.sym} 480 140 0 0 {name=l7 lab=vss global=false}
-T {wire load estimate} 450 170 0 0 0.2 0.2 {layer=8}
 C {sky130_fd_pr/nfet3_01v8.sym} 660 110 0 0 {name=M017 L=0.15 W=0.5 nf=1 body=vss mult=1 model=nfet_01v8 spiceprefix=X}
 N 640 110 600 110 {lab=off0}
 C {lab_pin.sym} 600 110 0 0 {name=l8 sig_type=std_logic lab=off0}
@@ -68,9 +62,6 @@ N 180 300 180 330 {lab=g0}
 C {devices/gnd.sym} 200 360 0 0 {name=l11 lab=vss global=false}
 T {seg 0 gate feed,
 4.4 kohm} 20 430 0 0 0.2 0.2 {layer=8}
-C {devices/capa.sym} 260 330 0 0 {name=Cw01 value=5f m=1}
-C {devices/gnd.sym} 260 360 0 0 {name=l12 lab=vss global=false}
-T {wire load estimate} 230 385 0 0 0.2 0.2 {layer=8}
 C {sky130_fd_pr/pfet3_01v8.sym} 320 520 0 0 {name=M014 L=0.15 W=16 nf=4 body=vdd mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/vdd.sym} 340 490 0 0 {name=l13 lab=vdd global=false}
 N 300 520 280 520 {lab=off0}
@@ -160,9 +151,6 @@ N 1720 80 1940 80 {lab=x1}
 C {lab_wire.sym} 2000 80 0 0 {name=l33 sig_type=std_logic lab=x1}
 N 1940 80 2060 80 {lab=x1}
 N 2060 80 2260 80 {lab=x1}
-C {devices/capa.sym} 2060 110 0 0 {name=Cw10 value=5f m=1}
-C {devices/gnd.sym} 2060 140 0 0 {name=l34 lab=vss global=false}
-T {wire load estimate} 2030 170 0 0 0.2 0.2 {layer=8}
 C {sky130_fd_pr/nfet3_01v8.sym} 2240 110 0 0 {name=M117 L=0.15 W=0.5 nf=1 body=vss mult=1 model=nfet_01v8 spiceprefix=X}
 N 2220 110 2180 110 {lab=off1}
 C {lab_pin.sym} 2180 110 0 0 {name=l35 sig_type=std_logic lab=off1}
@@ -182,9 +170,6 @@ N 1540 300 1540 330 {lab=g1}
 C {devices/gnd.sym} 1560 360 0 0 {name=l38 lab=vss global=false}
 T {seg 1 gate feed,
 4.4 kohm} 1380 430 0 0 0.2 0.2 {layer=8}
-C {devices/capa.sym} 1620 330 0 0 {name=Cw11 value=5f m=1}
-C {devices/gnd.sym} 1620 360 0 0 {name=l39 lab=vss global=false}
-T {wire load estimate} 1590 385 0 0 0.2 0.2 {layer=8}
 C {sky130_fd_pr/pfet3_01v8.sym} 1680 520 0 0 {name=M114 L=0.15 W=16 nf=4 body=vdd mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/vdd.sym} 1700 490 0 0 {name=l40 lab=vdd global=false}
 N 1660 520 1640 520 {lab=off1}
@@ -286,9 +271,6 @@ N 3300 80 3520 80 {lab=x2}
 C {lab_wire.sym} 3580 80 0 0 {name=l62 sig_type=std_logic lab=x2}
 N 3520 80 3640 80 {lab=x2}
 N 3640 80 3840 80 {lab=x2}
-C {devices/capa.sym} 3640 110 0 0 {name=Cw20 value=5f m=1}
-C {devices/gnd.sym} 3640 140 0 0 {name=l63 lab=vss global=false}
-T {wire load estimate} 3610 170 0 0 0.2 0.2 {layer=8}
 C {sky130_fd_pr/nfet3_01v8.sym} 3820 110 0 0 {name=M217 L=0.15 W=0.5 nf=1 body=vss mult=1 model=nfet_01v8 spiceprefix=X}
 N 3800 110 3760 110 {lab=off2}
 C {lab_pin.sym} 3760 110 0 0 {name=l64 sig_type=std_logic lab=off2}
@@ -309,9 +291,6 @@ N 2900 300 2900 330 {lab=g2}
 C {devices/gnd.sym} 2920 360 0 0 {name=l67 lab=vss global=false}
 T {seg 2 gate feed,
 4.4 kohm} 2740 430 0 0 0.2 0.2 {layer=8}
-C {devices/capa.sym} 2980 330 0 0 {name=Cw21 value=5f m=1}
-C {devices/gnd.sym} 2980 360 0 0 {name=l68 lab=vss global=false}
-T {wire load estimate} 2950 385 0 0 0.2 0.2 {layer=8}
 C {sky130_fd_pr/pfet3_01v8.sym} 3040 520 0 0 {name=M214 L=0.15 W=16 nf=4 body=vdd mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/vdd.sym} 3060 490 0 0 {name=l69 lab=vdd global=false}
 N 3020 520 3000 520 {lab=off2}
