@@ -175,3 +175,18 @@ it: a larger interstage coupling capacitor (6.4 pF, about three times the
 power stage input) and the power stage of note 10. The corner is kept in
 ``signoff/step_pa.toml`` with its own S21 row, and every row runs there.
 The 1-dB point at ``ss_lowrc_hot`` is now 10.5 dBm (power bench).
+
+13. Wire loads of the drawn array
+=================================
+
+The schematic estimated 5 fF on each segment's gate and source and 30 fF
+on the drain d. The extraction of the drawn array gives 23 to 53 fF on the
+segment gates, 22 to 47 fF on the cascode sources and 42 fF on d
+(``signoff run signoff/driver_array.toml``, pex). The segment gate load
+comes mostly from each coupling capacitor's bottom plate, which the
+schematic puts on the gate side. Trimming each trunk under the row to its
+farthest tap took the array's own gain at tt from 12.61 dB to 12.71 dB,
+and the whole amplifier now loses 0.2 to 0.4 dB of top-mode S21 and
+0.06 dB of least step against the schematic (gain bench at tt,
+ss_lowrc_hot and ff_cold). The estimates were removed from the schematic,
+because the extraction now supplies them.

@@ -66,63 +66,92 @@ the bias and the power stage stay up.
 
 ## 3. Results
 
-The table below gives each row of the specification at each corner. Every
-figure comes from the schematic (no block is drawn yet), from the whole
-circuit on transistors in ngspice, in the run `signoff run
-signoff/step_pa.toml` of 2026-12-21 on this revision. The corners are tt
-(1.8 V, 27 C), ss_hot (1.62 V, 85 C), ss_cold (1.62 V, -40 C), ff_hot
-(1.98 V, 85 C) and ff_cold (1.98 V, -40 C).
+The table below gives each row of the specification, and the project's
+own rows, at each corner. Every figure comes from the whole circuit on
+transistors in ngspice, with driver_array simulated from its Magic
+extraction (capacitance only) and the other blocks from their schematics.
+The runs are `signoff sim signoff/step_pa.toml BENCH --corner CORNER
+--samples 0` of this revision, one for each bench and corner. The corners
+are tt (1.8 V, 27 C), ss_hot (1.62 V, 85 C), ss_cold (1.62 V, -40 C),
+ff_hot (1.98 V, 85 C) and ff_cold (1.98 V, -40 C), with high resistors and
+capacitors at the slow corners and low at the fast ones. The crossing
+ss_lowrc_hot (slow transistors with low resistors and capacitors, 1.62 V,
+85 C) is kept as a corner of the configuration, so every row runs there
+too.
 
-| Row | Limit | tt | ss_hot | ss_cold | ff_hot | ff_cold |
-|---|---|---|---|---|---|---|
-| S21 top mode (dB) | >= 12 | 21.89 | 20.32 | 22.16 | 21.36 | 23.42 |
-| Gain span (dB) | >= 8 | 15.38 | 15.33 | 15.35 | 15.42 | 15.42 |
-| Least mode step (dB) | >= 0.1 | 1.497 | 1.490 | 1.498 | 1.494 | 1.497 |
-| Least step, 10 mismatch samples (dB) | >= 0.1 | 1.462 | | | | |
-| Rollett mu, 0.1 to 10 GHz | > 1 | 1.051 | 1.045 | 1.047 | 1.056 | 1.060 |
-| Wake-up (ns) | <= 500 | 78.5 | 97.3 | 108.4 | 63.4 | 65.1 |
-| Standby current (uA) | <= 2 | | | | 0.295 | |
-| Supply current at 8 dBm (mA) | <= 30 | 18.97 | | | | |
-| Output power, -3 dBm in (dBm) | >= 8 | 12.41 | 10.76 | 11.81 | 12.71 | 13.40 |
-| Device peak at 8 dBm (V) | <= 1.98 | | | | 1.578 | 1.506 |
-| S11 worst mode (dB), stretch | <= -8 | -19.66 | -24.28 | -23.21 | -14.64 | -14.12 |
-| Peak PAE (%), stretch | >= 20 | 33.0 | | | | |
-| Output 1-dB compression (dBm) | >= 8 at ss_hot, model | pending | | | | |
-| Model S21 error (dB) | <= 1 | pending | | | | |
+| Row | Limit | tt | ss_hot | ss_cold | ff_hot | ff_cold | ss_lowrc_hot |
+|---|---|---|---|---|---|---|---|
+| S21 top mode (dB) | >= 12 | 22.42 | 20.36 | 22.20 | 22.03 | 24.58 | 16.98 |
+| S21 top mode at the crossing (dB) | >= 15 | | | | | | 16.98 |
+| Gain span (dB) | >= 8 | 15.27 | 15.26 | 15.26 | 15.28 | 15.26 | 15.43 |
+| Least mode step (dB) | >= 0.1 | 1.476 | 1.483 | 1.484 | 1.465 | 1.463 | 1.486 |
+| Rollett mu, 0.1 to 10 GHz | > 1 | 1.220 | 1.209 | 1.212 | 1.234 | 1.244 | 1.220 |
+| Wake-up (ns) | <= 500 | 194 | 242 | 281 | 155 | 161 | 188 |
+| Standby current (uA) | <= 2 | | | | 0.298 | | |
+| Supply current at 8 dBm (mA) | <= 30 | 25.1 | | | | | |
+| Output power, -3 dBm in (dBm) | >= 8 | 15.43 | 13.52 | 14.80 | 15.81 | 16.81 | 11.99 |
+| Device peak at 8 dBm (V) | <= 1.98 | | | | 1.457 | 1.387 | |
+| Output 1-dB point, transistors (dBm) | >= 8 | 12.86 | 11.50 | 13.24 | 12.97 | 11.52 | 10.63 |
+| Power sweep reference error (dB) | <= 0.05 | 0.001 | 0.001 | 0.006 | 0.000 | 0.001 | 0.000 |
+| S11 worst mode (dB), stretch | <= -8 | -20.76 | -17.63 | -17.39 | -16.55 | -15.67 | -16.48 |
+| Peak PAE (%), stretch | >= 20 | 37.5 | | | | | |
+| Output 1-dB compression, model (dBm) | >= 8 at ss_hot | pending | | | | | |
+| Model S21 error (dB) | <= 1 | pending | | | | | |
 
-The power bench at tt also gives a small-signal gain of 21.8 dB and an
-output 1-dB point of 7.9 dBm on transistors, with a driver drain swing of
-0.33 V peak at that point. The same sweep at ss_hot (`make
-record-power-ss_hot`, `doc/records/power_ss_hot.txt`, schematic) gives a
-1-dB point of 6.6 dBm, so the compression row is expected to miss once the
-model is fitted. In modes 6 and 5 every device
-stays within 1.98 V up to the highest swept input of -3 dBm at every
-corner (drive bench, `pav_rated_dbm`).
+The least mode step over 10 mismatch samples at tt is 1.433 dB (sample 2
+of `signoff sim signoff/step_pa.toml gain --corner tt --samples 10`,
+limit 0.1 dB). With the driver array drawn alone, `signoff run
+signoff/driver_array.toml` finds no DRC error in Magic's full rules or the
+kit's KLayout deck, matches LVS, and gives an array gain of 12.71 dB at
+tt, 11.19 dB at ss_hot and 14.30 dB at ff_cold (limit 9 dB). Stability on
+the extracted array at tt is recorded in `doc/records/stability_extracted.txt`.
+
+The drive bench keeps every device within 1.98 V up to the highest input
+of -3 dBm in modes 6 and 5 at every corner (`pav_rated_dbm`). The power
+bench at tt gives 22.4 dB of small-signal gain and a driver drain swing of
+0.51 V peak at the 1-dB point. The compression row itself is judged on the
+real-number model, which is not built yet.
+
+The corner crossings, each block's shortest bench once at six crossings,
+are in `doc/records/crossings.txt` (`make crossings`), and the gain bench
+at ss_cold over 100 mismatch samples is in `doc/records/mismatch_ss_cold.txt`
+(`make mismatch-ss_cold`). Each record names its own run and says whether
+the array was extracted.
 
 ## 4. Use
 
 Two commands do the whole set-up on a fresh machine.
 
 ```
-make          # netlists, synthesis and every bench at the typical corner
+make          # netlists, synthesis, the drawn array and every bench at tt
 make check    # unit tests and the whole sign-off
 ```
 
-`make` writes the netlists to `build/netlist/` and each bench's figures at
-tt to `build/typical/`. `make check` runs `signoff run` on
-`signoff/step_pa.toml`, prints `signoff/pending` and fails on SIGNOFF FAIL
-or ERROR.
+`make` writes the netlists to `build/netlist/`, the driver array's Magic
+views and GDS to `build/layout/`, and each bench's figures at tt to
+`build/typical/`. `make check` runs `signoff run` on every configuration
+in `signoff/` (`step_pa.toml`, the amplifier, and `driver_array.toml`, the
+array's DRC, LVS and own row), prints `signoff/pending` and fails on
+SIGNOFF FAIL or ERROR of any of them.
 
-`make crossings` runs the gain, wake and power benches at every corner of `mk/crossings.toml`, writes `doc/records/crossings.txt` and then fails if any run failed.
+The targets below run sweeps that are too long for CI and write their
+results to `doc/records/`, failures included.
 
-`make mismatch-ss_cold` runs the gain bench at ss_cold over 100 mismatch samples and writes `doc/records/mismatch_ss_cold.txt`.
+| Target | Run | Record |
+|---|---|---|
+| `make crossings` | gain, wake and power benches at every crossing of `mk/crossings.toml` | `crossings.txt` |
+| `make mismatch-ss_cold` | gain bench at ss_cold over 100 mismatch samples | `mismatch_ss_cold.txt` |
+| `make record-power-ss_hot` | power bench at ss_hot | `power_ss_hot.txt` |
+| `make record-stability-extracted` | stability bench at tt on the extracted array | `stability_extracted.txt` |
+| `make layout-png` | picture of the drawn array | `doc/driver_array_layout.png` |
 
 The project needs the sign-off command `signoff`, ngspice 45, xschem,
-Yosys, Python 3 with NumPy and the SKY130 PDK under `$PDK_ROOT`. The last
-line of a sign-off run is its verdict, and only SIGNOFF PASS is signed off.
-SIGNOFF OPEN means that everything that failed stands in `signoff/pending`
-with its reason. The real-number model, the logic bench and flow, and the
-drawn driver array are not built yet, and their rows stand there.
+Yosys, Magic, Netgen, KLayout with its Python module, Python 3 with NumPy
+and the SKY130 PDK under `$PDK_ROOT`. The last line of a sign-off run is
+its verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that
+everything that failed stands in `signoff/pending` with its reason. The
+real-number model and the logic bench and flow are not built yet, and
+their rows stand there.
 
 ## 5. Documents
 
@@ -130,4 +159,5 @@ drawn driver array are not built yet, and their rows stand there.
 |---|---|
 | `doc/design_review.rst` | review findings of the plan, their fixes and the runs that cover them |
 | `doc/design_notes.rst` | design failures met on the way, with cause and fix |
-| `doc/records/` | results of sweeps too long for CI |
+| `doc/records/` | results of sweeps too long for CI, and the compression attempts |
+| `doc/driver_array_layout.png` | the drawn driver array |
