@@ -20,20 +20,21 @@ The signal path and its controls are shown below.
 
 ```
  rf_in -> input_match -> driver_array -> interstage_match -> power_stage -> output_match -> rf_out
+                         [drawn, Magic]
                           ^  seg_on[2:0], pb_drv, vpark         ^ vb_ps       ^ en (stack gate)
            iref -> bias_gen <- en, en_b <- gain_ctrl <- enable, gain[2:0]
 ```
 
-| Block | Source | Contents |
-|---|---|---|
-| gain_ctrl | `rtl/gain_ctrl.sv` | decoder, synthesised to sky130_fd_sc_hd cells |
-| bias_gen | `xschem/bias_gen.sch` | reference switch, nmos and pmos mirrors, power stage replica, vpark, sleep switches |
-| input_match | `xschem/input_match.sch` | series coil, shunt MIM capacitor, 200 ohm shunt |
-| driver_array | `xschem/driver_array.sch`, drawn in `layout/driver_array.tcl` | six unit cascode pairs in segments of 1, 2 and 3, with per-segment coupling, switched bias branch, two-finger replica, cascode gate inverter and source park clamp |
-| interstage_match | `xschem/interstage_match.sch` | load coil, damping resistor, 6.4 pF coupling MIM capacitor, 2 kohm gate feed from vb_ps with a 2 pF decoupling capacitor |
-| power_stage | `xschem/power_stage.sch` | 960 um common-source device (2 x 480 um) under a 1920 um cascode (4 x 480 um), stack gate resistor and 1.8 pF capacitor |
-| output_match | `xschem/output_match.sch` | choke, series MIM capacitor and shunt coil, an L section from 50 ohm to 27.7 ohm at the drain |
-| step_pa | `spice/step_pa.spice` | top level, with weak pull-downs on the logic pins |
+| Block | Source | Contents | Drawn |
+|---|---|---|---|
+| gain_ctrl | `rtl/gain_ctrl.sv` | decoder, synthesised to sky130_fd_sc_hd cells | no (flow not run yet) |
+| bias_gen | `xschem/bias_gen.sch` | reference switch, nmos and pmos mirrors, power stage replica, vpark, sleep switches | no |
+| input_match | `xschem/input_match.sch` | series coil, shunt MIM capacitor, 200 ohm shunt | no, coil off core |
+| driver_array | `xschem/driver_array.sch`, drawn in `layout/driver_array.tcl` | six unit cascode pairs in segments of 1, 2 and 3, with per-segment coupling, switched bias branch, two-finger replica, cascode gate inverter and source park clamp | yes, Magic |
+| interstage_match | `xschem/interstage_match.sch` | load coil, damping resistor, 6.4 pF coupling MIM capacitor, 2 kohm gate feed from vb_ps with a 2 pF decoupling capacitor | no, coil off core |
+| power_stage | `xschem/power_stage.sch` | 960 um common-source device (2 x 480 um) under a 1920 um cascode (4 x 480 um), stack gate resistor and 1.8 pF capacitor | no |
+| output_match | `xschem/output_match.sch` | choke, series MIM capacitor and shunt coil, an L section from 50 ohm to 27.7 ohm at the drain | no, coils off core |
+| step_pa | `spice/step_pa.spice` | top level, with weak pull-downs on the logic pins | no |
 
 Only driver_array is drawn. It is laid out by one Magic script, and its
 extracted netlist (capacitance only) replaces its schematic in every
