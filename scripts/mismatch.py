@@ -9,6 +9,8 @@ import os
 import re
 import sys
 
+from crossings import columns
+
 LINE_PATTERN = re.compile(r"([A-Za-z_][A-Za-z0-9_]*) = (\S+)\Z")
 STEP = "min_step_db"
 SPREAD = [("s21_code7_db", "top mode (code 111)"), ("s21_code1_db", "bottom mode (code 001)")]
@@ -92,12 +94,6 @@ def least(samples, name):
 # ============================================================================
 # Record
 # ============================================================================
-
-def columns(rows):
-    widths = [max(len(row[index]) for row in rows) for index in range(len(rows[0]))]
-    return ["  ".join(cell.ljust(width) for cell, width in zip(row, widths)).rstrip()
-            for row in rows]
-
 
 def record_text(folder, corner, count):
     samples = read_samples(folder, corner, count)
