@@ -158,7 +158,8 @@ module step_pa_model #(
     real i_vdd, i_vdd_drv, i_vdd_pa, idd;
     always @* begin
         if (awake) begin
-            i_vdd     = I_BIAS;
+            i_vdd     = I_BIAS + I_SEG * ((seg_on[0] === 1'b1) + (seg_on[1] === 1'b1)
+                                           + (seg_on[2] === 1'b1));
             i_vdd_drv = i_drv_q * env_drv;
             i_vdd_pa  = I_PS_Q * env_ps + K_PS1 * rf_out + K_PS2 * rf_out * rf_out;
         end else begin
