@@ -29,7 +29,7 @@ from measure import (CODES, R0, MeasureError, db20, fundamental,  # noqa: E402
 
 DECKS = ["whole", "driver", "power", "wake"]
 DRIVER_LEVELS = [-20, -15, -12, -9, -6, -3, 0]
-POWER_DRIVES = ["0.2", "0.8", "1.4", "2", "2.6", "3.2", "4"]
+POWER_DRIVES = ["0.2", "0.8", "1.1", "1.4", "1.7", "2", "2.3", "2.6", "3.2", "4"]
 WAKE_EDGE = 100.5e-9
 STANDBY_SPAN = (60e-9, 95e-9)
 UNITS_OF_CODE = {0: 0, 1: 1, 2: 2, 3: 3, 4: 3, 5: 4, 6: 5, 7: 6}

@@ -43,9 +43,10 @@ foreach pav -20 -15 -12 -9 -6 -3 0
   reset
   tran 4p 30n 22n 4p
   let src  = v(src)
-  let gate = v(xdut.p)
-  let idrv = -i(vdrv)
-  wrdata driver_pav{$pav}.dat src gate idrv
+  let gate   = v(xdut.p)
+  let rf_out = v(rf_out)
+  let idrv   = -i(vdrv)
+  wrdata driver_pav{$pav}.dat src gate rf_out idrv
 end
 .endc
 .end

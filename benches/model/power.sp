@@ -31,7 +31,7 @@ let out_r  = real(v(rf_out))
 let out_i  = imag(v(rf_out))
 wrdata power_ac.dat gate_r gate_i out_r out_i
 
-foreach vdrive 0.2 0.8 1.4 2 2.6 3.2 4
+foreach vdrive 0.2 0.8 1.1 1.4 1.7 2 2.3 2.6 3.2 4
   alterparam vdrive = $vdrive
   reset
   tran 4p 30n 22n 4p
