@@ -7,7 +7,7 @@ export PDK_ROOT
 
 CELLS    = bias_gen input_match driver_array interstage_match power_stage output_match
 NETLISTS = $(CELLS:%=build/netlist/%.spice)
-BENCHES  = gain stability wake drive power
+BENCHES  = gain stability wake drive power logic flow
 CONFIG   = signoff/step_pa.toml
 
 CROSSING_BENCHES = power gain wake

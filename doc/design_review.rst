@@ -51,8 +51,11 @@ in place, and its part stands in ``signoff/pending``.
      - Bias and stack gate follow the enable alone. Code 000 only mutes the
        segments.
      - ``rtl/gain_ctrl.sv`` (``en`` and ``en_b`` depend on ``enable``
-       only). The logic bench check and the code-change transient come
-       with the logic bench.
+       only), and the logic bench (``logic_bench`` row), which applies
+       every code change with its bits 1 ns apart in every order and fails
+       if ``en`` or ``en_b`` moves. The planted fault
+       ``tests/faults/gain_ctrl_en_gated.patch`` must fail that row. The
+       code-change transient is not built yet.
    * - R4
      - ss_cold wake-up. Slew of reference-fed nodes and two-pole settling
        to 1% of gate voltage exceed 500 ns at 50 ns a node.

@@ -27,7 +27,7 @@ The signal path and its controls are shown below.
 
 | Block | Source | Contents | Drawn |
 |---|---|---|---|
-| gain_ctrl | `rtl/gain_ctrl.sv` | decoder, synthesised to sky130_fd_sc_hd cells | no (flow not run yet) |
+| gain_ctrl | `rtl/gain_ctrl.sv` | decoder, synthesised to sky130_fd_sc_hd cells | routed by the OpenROAD flow for timing only |
 | bias_gen | `xschem/bias_gen.sch` | reference switch, nmos and pmos mirrors, power stage replica, vpark, sleep switches | no |
 | input_match | `xschem/input_match.sch` | series coil, shunt MIM capacitor, 200 ohm shunt | no, coil off core |
 | driver_array | `xschem/driver_array.sch`, drawn in `layout/driver_array.tcl` | six unit cascode pairs in segments of 1, 2 and 3, with per-segment coupling, switched bias branch, two-finger replica, cascode gate inverter and source park clamp | yes, Magic |
@@ -119,7 +119,68 @@ at ss_cold over 100 mismatch samples is in `doc/records/mismatch_ss_cold.txt`
 (`make mismatch-ss_cold`). Each record names its own run and says whether
 the array was extracted.
 
-## 4. Use
+## 4. Logic checks
+
+gain_ctrl is checked by two command benches of `signoff/step_pa.toml`.
+Both run once, at tt, because no transistor corner bears on a digital
+simulation, and the flow times its own Liberty corners. They are run as
+shown below, each printing its figures and the rows they meet.
+
+```
+signoff sim signoff/step_pa.toml logic --corner tt
+signoff sim signoff/step_pa.toml flow --corner tt
+```
+
+The benches, their scripts and their figures are listed below.
+
+| Bench | Script | Prints | Rows |
+|---|---|---|---|
+| logic | `benches/logic/run.sh` | each failed check, then `failures = N`, and each unknown output, then `unknown_outputs = N` | logic_bench, logic_reset |
+| flow | `flow/gain_ctrl/run.sh` | `worst_slack_ns` and `route_violations` | logic_slack, logic_route |
+
+The logic bench (`benches/logic/logic_bench.sv`) drives the real-number
+model, which contains gain_ctrl, in Icarus. It checks the segments and the
+mode of every code with the enable high, every ordered code change (56
+pairs) with its changing bits flipped 1 ns apart in every order (120
+changes), and the rise and fall of the enable at every code. en and
+en_b must not move during any code change. While asleep, seg_on must be
+000 whatever the code, and the model must be muted at its standby current.
+The small-signal gain read from rf_out over rf_in must rise strictly with
+the mode. The reset test (`benches/logic/reset_test.sv`) holds the enable
+low while the gain bits are x, then z, then every mix of 0, 1, x and z,
+and counts outputs of gain_ctrl that are unknown. A testbench that stops
+before its end prints no count, so the run fails.
+
+The flow script runs the kit's OpenROAD flow from `$FLOW_HOME` on
+platform sky130hd with `flow/gain_ctrl/config.mk` and
+`flow/gain_ctrl/constraint.sdc`. Every work folder lies in the run's own
+folder. The constraints are a virtual clock of 5 ns with zero input and
+output delays, which bounds every path from an input to an output at
+5 ns, and a derate of 5% (0.95 early, 1.05 late). The slow corner is
+`sky130_fd_sc_hd__ss_100C_1v60` and the fast one
+`sky130_fd_sc_hd__ff_n40C_1v95`. `scripts/flow_figures.py` reads the
+worst setup and hold slack over both corners from the flow's
+`6_report.json` and the detailed router's violation count from
+`5_2_route.json`. It fails if a value is missing or unparsed, or if the
+final timing did not read the Liberty of both corners. The flow's own LVS
+target is not used.
+
+The figures of this revision are given below.
+
+| Row | Limit | tt |
+|---|---|---|
+| Failed checks of the logic bench | 0 | 0 |
+| Unknown outputs with the enable low | 0 | 0 |
+| Worst slack of gain_ctrl (ns) | >= 0 | 0.190 |
+| Routing violations of gain_ctrl | 0 | 0 |
+
+The worst slack is the hold check of enable to en at the fast corner. The
+worst setup slack is 4.07 ns, from enable to seg_on[0] at the slow
+corner. The planted fault `tests/faults/gain_ctrl_en_gated.patch` gates
+en and en_b by the gain code (review finding R3), and the logic bench
+must fail on it.
+
+## 5. Use
 
 Two commands do the whole set-up on a fresh machine.
 
@@ -147,14 +208,14 @@ results to `doc/records/`, failures included.
 | `make layout-png` | picture of the drawn array | `doc/driver_array_layout.png` |
 
 The project needs the sign-off command `signoff`, ngspice 45, xschem,
-Yosys, Magic, Netgen, KLayout with its Python module, Python 3 with NumPy
-and the SKY130 PDK under `$PDK_ROOT`. The last line of a sign-off run is
+Yosys, Magic, Netgen, KLayout with its Python module, Icarus Verilog,
+OpenROAD with its flow under `$FLOW_HOME`, Python 3 with NumPy and the
+SKY130 PDK under `$PDK_ROOT`. The last line of a sign-off run is
 its verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that
 everything that failed stands in `signoff/pending` with its reason. The
-real-number model and the logic bench and flow are not built yet, and
-their rows stand there.
+real-number model's bench is not built yet, and its rows stand there.
 
-## 5. Documents
+## 6. Documents
 
 | Document | Contents |
 |---|---|
