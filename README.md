@@ -212,8 +212,7 @@ Yosys, Magic, Netgen, KLayout with its Python module, Icarus Verilog,
 OpenROAD with its flow under `$FLOW_HOME`, Python 3 with NumPy and the
 SKY130 PDK under `$PDK_ROOT`. The last line of a sign-off run is
 its verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that
-everything that failed stands in `signoff/pending` with its reason. The
-real-number model's bench is not built yet, and its rows stand there.
+everything that failed stands in `signoff/pending` with its reason.
 
 ## 6. Documents
 
