@@ -40,6 +40,8 @@ KIT_CELLS = "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
 # knee unknown.
 FIT_RMS_LIMIT_DB = 0.3
 LEAST_COMPRESSION_DB = 0.5
+KNEE_WIDTH_DB = 1.0
+FAR_WEIGHT = 0.02
 
 
 class FitError(Exception):
@@ -63,10 +65,13 @@ def rapp_error_db(x, y, gain, vsat, p):
 def fit_rapp(x, y, gain):
     """Saturation and knee of a Rapp curve of known small-signal gain.
 
-    Returns (vsat, p, rms_db). The search runs on a logarithmic grid, then on
-    finer grids around the best point, and fails when the best point lies on
-    the grid's edge, when the points never compress by 0.5 dB, or when the
-    curve misses them by more than 0.3 dB rms.
+    Returns (vsat, p, rms_db). Points are weighted most near 1 dB of
+    compression, where the model's 1-dB point lies, since a Rapp curve
+    cannot follow a class-AB stage's soft knee and its saturation together.
+    The search runs on a logarithmic grid, then on finer grids around the
+    best point, and fails when the best point lies on the grid's edge, when
+    the points never compress by 0.5 dB, or when the curve misses them by
+    more than 0.3 dB weighted rms.
     """
     x = np.asarray(x, dtype=float)
     y = np.asarray(y, dtype=float)
@@ -79,6 +84,8 @@ def fit_rapp(x, y, gain):
     compression = -20.0 * np.log10(y / (gain * x))
     if np.max(compression) < LEAST_COMPRESSION_DB:
         raise FitError("the sweep compresses only %.2f dB" % np.max(compression))
+    weight = np.exp(-((compression - 1.0) / KNEE_WIDTH_DB) ** 2) + FAR_WEIGHT
+    weight /= np.sum(weight)
 
     # Coarse grid
     vsat_grid = np.max(y) * np.logspace(-0.3, 1.0, 131)
@@ -86,7 +93,7 @@ def fit_rapp(x, y, gain):
     best = None
     for vsat in vsat_grid:
         errors = rapp_error_db(x[None, :], y[None, :], gain, vsat, p_grid[:, None])
-        cost = np.sum(errors ** 2, axis=1)
+        cost = np.sum(weight * errors ** 2, axis=1)
         index = int(np.argmin(cost))
         if best is None or cost[index] < best[0]:
             best = (cost[index], vsat, p_grid[index])
@@ -101,12 +108,12 @@ def fit_rapp(x, y, gain):
         p_fine = p * np.logspace(-span, span, 41)
         errors = rapp_error_db(x[None, None, :], y[None, None, :], gain,
                                vsat_fine[:, None, None], p_fine[None, :, None])
-        cost = np.sum(errors ** 2, axis=2)
+        cost = np.sum(weight * errors ** 2, axis=2)
         row, column = np.unravel_index(int(np.argmin(cost)), cost.shape)
         vsat, p = float(vsat_fine[row]), float(p_fine[column])
         span /= 4.0
 
-    rms = float(np.sqrt(np.mean(rapp_error_db(x, y, gain, vsat, p) ** 2)))
+    rms = float(np.sqrt(np.sum(weight * rapp_error_db(x, y, gain, vsat, p) ** 2)))
     if rms > FIT_RMS_LIMIT_DB:
         raise FitError("Rapp curve misses the points by %.2f dB rms" % rms)
     return vsat, p, rms
