@@ -165,6 +165,29 @@ def interpolate_at(x_points, y_points, x_target):
     return float(np.interp(x_target, x_points, y_points))
 
 
+def carrier_cycles(time, value, start, frequency=F0):
+    """Fundamental amplitude and mean of every whole carrier cycle from start.
+
+    Returns the cycles' centre times, amplitudes and means.
+    """
+    time = np.asarray(time, dtype=float)
+    if np.any(np.diff(time) < 0):
+        raise MeasureError("time runs backwards")
+    if start < time[0]:
+        raise MeasureError("record starts after %g s" % start)
+    count = int(math.floor((time[-1] - start) * frequency + 1e-6))
+    if count < 1:
+        raise MeasureError("record shorter than one cycle")
+    points = 64
+    phase = 2.0 * np.pi * (np.arange(points) + 0.5) / points
+    grid = start + (np.arange(count)[:, None] + (np.arange(points) + 0.5) / points) / frequency
+    sample = np.interp(grid.ravel(), time, value).reshape(count, points)
+    in_phase = 2.0 * np.mean(sample * np.cos(phase), axis=1)
+    quadrature = 2.0 * np.mean(sample * np.sin(phase), axis=1)
+    centres = start + (np.arange(count) + 0.5) / frequency
+    return centres, np.hypot(in_phase, quadrature), np.mean(sample, axis=1)
+
+
 # ============================================================================
 # Device voltages
 # ============================================================================
@@ -214,6 +237,31 @@ def measure_gain(folder):
     figures = gain_figures(s21_db, s11_db)
     for code in CODES:
         figures["s21_code%d_db" % code] = s21_db[code]
+    return figures
+
+
+SWEEP_SPAN = (1e9, 4e9)
+
+
+def s21_sweep(folder):
+    """Frequencies and S21 in dB of every code, from the sweep bench."""
+    sweeps = {}
+    for code in CODES:
+        table = read_table(os.path.join(folder, "s21_sweep_code%d.dat" % code), ["s21r", "s21i"])
+        frequency = table["scale"]
+        if frequency[0] > SWEEP_SPAN[0] * 1.001 or frequency[-1] < SWEEP_SPAN[1] * 0.999:
+            raise MeasureError("code %d sweep does not span 1 to 4 GHz" % code)
+        sweeps[code] = (frequency, db20(table["s21r"] + 1j * table["s21i"]))
+    return sweeps
+
+
+def measure_s21_sweep(folder):
+    sweeps = s21_sweep(folder)
+    figures = {}
+    for code, (frequency, s21_db) in sweeps.items():
+        figures["s21_code%d_db" % code] = interpolate_at(frequency, s21_db, F0)
+    frequency, s21_db = sweeps[7]
+    figures["peak_ghz_code7"] = 1e-9 * float(frequency[np.argmax(s21_db)])
     return figures
 
 
@@ -298,6 +346,12 @@ POWER_LEVELS = [-40, -20, -18, -16, -15, -14, -13, -12, -11, -10, -9, -8,
 REFERENCE_BACKOFF_DB = 20.0
 
 
+def pae_percent(pout_dbm, pin_w, idd_a, vdd):
+    """Power-added efficiency of each level of a sweep."""
+    return [100.0 * (1e-3 * 10 ** (out / 10) - pin) / (vdd * idd)
+            for out, pin, idd in zip(pout_dbm, pin_w, idd_a)]
+
+
 def power_figures(levels, pout_dbm, pin_w, idd_a, vdd, swing_v, s21_db=None):
     """Supply current at 8 dBm, 1-dB point, driver swing there and peak PAE.
 
@@ -328,8 +382,7 @@ def power_figures(levels, pout_dbm, pin_w, idd_a, vdd, swing_v, s21_db=None):
         raise MeasureError("reference drive %g dBm is less than %g dB below the 1-dB point"
                            % (levels[0], REFERENCE_BACKOFF_DB))
 
-    pae = [100.0 * (1e-3 * 10 ** (out / 10) - pin) / (vdd * idd)
-           for out, pin, idd in zip(pout_dbm, pin_w, idd_a)]
+    pae = pae_percent(pout_dbm, pin_w, idd_a, vdd)
     figures = {
         "idd_ma": 1e3 * idd_8,
         "p1db_dbm": p1db,
@@ -343,7 +396,9 @@ def power_figures(levels, pout_dbm, pin_w, idd_a, vdd, swing_v, s21_db=None):
     return figures
 
 
-def measure_power(folder, vdd):
+def power_sweep(folder):
+    """Output power (dBm), delivered input power (W), supply current (A) and
+    driver drain swing (V) at each level of POWER_LEVELS."""
     pout, pin, idd, swing = [], [], [], []
     for level in POWER_LEVELS:
         table = read_table(os.path.join(folder, "power_pav%d.dat" % level),
@@ -355,11 +410,80 @@ def measure_power(folder, vdd):
         delivered = (table["src"] - table["rf_in"]) / R0 * table["rf_in"]
         pin.append(window_mean(time, delivered))
         idd.append(window_mean(time, table["idd"]))
+    return pout, pin, idd, swing
+
+
+def measure_power(folder, vdd):
+    pout, pin, idd, swing = power_sweep(folder)
 
     # Transducer gain from the source voltage, 2 vout / vsrc
     table = read_table(os.path.join(folder, "power_ac.dat"), ["outr", "outi"])
     s21_db = float(db20(2.0 * complex(table["outr"][0], table["outi"][0])))
     return power_figures(POWER_LEVELS, pout, pin, idd, vdd, swing, s21_db)
+
+
+CHANGE_EDGE = 60e-9
+STEADY_SPAN = 30e-9
+STEADY_BAND_DB = 0.1
+CHANGE_RUNS = {"via000": "code_change_high_first0.dat",
+               "via111": "code_change_high_first1.dat"}
+BIAS_NODES = ["en", "vb_ps", "pb_drv"]
+
+
+def code_change_figures(centres, envelope, bias, change, frequency=F0):
+    """Envelope dip and bias movement from cycle amplitudes and cycle means.
+
+    The steady level is the mean envelope over the STEADY_SPAN of whole
+    cycles before the change, which must lie within STEADY_BAND_DB of it.
+    The dip is in dB below that level, and the time below 1 dB runs from the
+    first such cycle's start to the last one's end. Bias nodes are compared
+    by cycle means, so the carrier's ripple on them is not counted.
+    """
+    period = 1.0 / frequency
+    before = (centres - period / 2 >= change - STEADY_SPAN - 1e-15) & \
+        (centres + period / 2 <= change + 1e-15)
+    after = centres + period / 2 > change
+    if np.count_nonzero(before) < 8:
+        raise MeasureError("too few cycles before the change")
+    if np.count_nonzero(after) < 8:
+        raise MeasureError("too few cycles after the change")
+    steady = float(np.mean(envelope[before]))
+    if steady <= 0:
+        raise MeasureError("no carrier before the change")
+    ripple = np.max(np.abs(db20(envelope[before] / steady)))
+    if ripple > STEADY_BAND_DB:
+        raise MeasureError("envelope moves %.3g dB before the change" % ripple)
+
+    level_db = db20(np.maximum(envelope[after], 1e-30) / steady)
+    below = np.nonzero(level_db < -1.0)[0]
+    if below.size and below[-1] == level_db.size - 1:
+        raise MeasureError("envelope still more than 1 dB low at the record's end")
+    figures = {
+        "steady_dbm": dbm(steady),
+        "dip_db": float(-np.min(level_db)),
+        "rise_db": float(np.max(level_db)),
+        "below_1db_ns": 1e9 * (below[-1] - below[0] + 1) * period if below.size else 0.0,
+        "end_db": float(level_db[-1]),
+    }
+    for name in BIAS_NODES:
+        mean = bias[name]
+        figures["%s_move_mv" % name] = 1e3 * float(np.max(np.abs(mean[after]
+                                                           - np.mean(mean[before]))))
+    figures["bias_move_mv"] = max(figures["%s_move_mv" % name] for name in BIAS_NODES)
+    return figures
+
+
+def measure_code_change(folder):
+    figures = {}
+    start = CHANGE_EDGE - STEADY_SPAN
+    for run, name in CHANGE_RUNS.items():
+        table = read_table(os.path.join(folder, name), ["rf_out"] + BIAS_NODES)
+        time = table["scale"]
+        centres, envelope, _ = carrier_cycles(time, table["rf_out"], start)
+        bias = {node: carrier_cycles(time, table[node], start)[2] for node in BIAS_NODES}
+        for key, value in code_change_figures(centres, envelope, bias, CHANGE_EDGE).items():
+            figures["%s_%s" % (run, key)] = value
+    return figures
 
 
 # ============================================================================
@@ -368,7 +492,8 @@ def measure_power(folder, vdd):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description="Figures of a step PA bench")
-    parser.add_argument("bench", choices=["gain", "stability", "wake", "drive", "power"])
+    parser.add_argument("bench", choices=["gain", "stability", "wake", "drive", "power",
+                                          "code_change", "s21_sweep"])
     parser.add_argument("--dir", default=os.environ.get("SIGNOFF_DIR"))
     parser.add_argument("--vdd", type=float, default=None)
     args = parser.parse_args(argv)
@@ -384,7 +509,9 @@ def main(argv=None):
             figures = measure_power(args.dir, vdd)
         else:
             figures = {"gain": measure_gain, "stability": measure_stability,
-                       "wake": measure_wake, "drive": measure_drive}[args.bench](args.dir)
+                       "wake": measure_wake, "drive": measure_drive,
+                       "code_change": measure_code_change,
+                       "s21_sweep": measure_s21_sweep}[args.bench](args.dir)
     except (MeasureError, ValueError) as error:
         print("measure.py %s: %s" % (args.bench, error), file=sys.stderr)
         return 1

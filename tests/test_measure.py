@@ -233,6 +233,97 @@ class PowerTest(unittest.TestCase):
 
 
 # ============================================================================
+# Code change
+# ============================================================================
+
+CHANGE = measure.CHANGE_EDGE
+
+
+def change_record(dips=(), ripple=0.0, steps=None, length=200e-9):
+    """A 0.5 V carrier scaled by (start, stop, factor) dips, with bias nodes.
+
+    steps gives each bias node's step after the change, in volts.
+    """
+    time = np.arange(0.0, length, 4e-12)
+    envelope = np.full_like(time, 0.5)
+    for start, stop, factor in dips:
+        envelope[(time >= start) & (time < stop)] *= factor
+    carrier = np.sin(2 * np.pi * F0 * time + 0.4)
+    steps = steps or {}
+    columns = {"time": time, "rf_out": envelope * carrier}
+    for node, level in (("en", 1.62), ("vb_ps", 0.83), ("pb_drv", 0.18)):
+        late = (time >= CHANGE + 3e-9) & (time < CHANGE + 20e-9)
+        columns[node] = level + ripple * carrier + np.where(late, steps.get(node, 0.0), 0.0)
+    return columns
+
+
+def change_figures(columns):
+    time = columns["time"]
+    start = CHANGE - measure.STEADY_SPAN
+    centres, envelope, _ = measure.carrier_cycles(time, columns["rf_out"], start)
+    bias = {node: measure.carrier_cycles(time, columns[node], start)[2]
+            for node in measure.BIAS_NODES}
+    return measure.code_change_figures(centres, envelope, bias, CHANGE)
+
+
+class CodeChangeTest(unittest.TestCase):
+
+    def test_quarter_amplitude_dip(self):
+        # a quarter of the amplitude is 12.04 dB down, for 10 ns
+        figures = change_figures(change_record([(CHANGE + 2e-9, CHANGE + 12e-9, 0.25)]))
+        self.assertAlmostEqual(figures["dip_db"], 20 * math.log10(4), delta=0.05)
+        self.assertAlmostEqual(figures["below_1db_ns"], 10.0, delta=0.45)
+        self.assertAlmostEqual(figures["steady_dbm"], measure.dbm(0.5), delta=0.01)
+        self.assertAlmostEqual(figures["rise_db"], 0.0, delta=0.01)
+
+    def test_shallow_dip_is_not_below_1db(self):
+        figures = change_figures(change_record([(CHANGE + 2e-9, CHANGE + 12e-9, 0.95)]))
+        self.assertAlmostEqual(figures["dip_db"], -20 * math.log10(0.95), delta=0.01)
+        self.assertEqual(figures["below_1db_ns"], 0.0)
+
+    def test_rise_is_not_a_dip(self):
+        figures = change_figures(change_record([(CHANGE + 2e-9, CHANGE + 4e-9, 2.0)]))
+        self.assertAlmostEqual(figures["rise_db"], 20 * math.log10(2), delta=0.05)
+        self.assertLess(figures["dip_db"], 0.01)
+
+    def test_deepest_of_two_dips_in_both_orders(self):
+        first = (CHANGE + 2e-9, CHANGE + 4e-9, 0.5)
+        second = (CHANGE + 10e-9, CHANGE + 12e-9, 0.1)
+        for dips in ((first, second), ((first[0], first[1], 0.1), (second[0], second[1], 0.5))):
+            figures = change_figures(change_record(dips))
+            self.assertAlmostEqual(figures["dip_db"], 20.0, delta=0.05)
+            # below 1 dB from the first dip's start to the second one's end
+            self.assertAlmostEqual(figures["below_1db_ns"], 10.0, delta=0.45)
+
+    def test_dip_before_the_change_fails(self):
+        with self.assertRaises(measure.MeasureError):
+            change_figures(change_record([(CHANGE - 12e-9, CHANGE - 2e-9, 0.5)]))
+
+    def test_dip_across_the_change(self):
+        # only the part from the change on counts
+        figures = change_figures(change_record([(CHANGE, CHANGE + 5e-9, 0.5)]))
+        self.assertAlmostEqual(figures["dip_db"], 20 * math.log10(2), delta=0.05)
+        self.assertAlmostEqual(figures["below_1db_ns"], 5.0, delta=0.45)
+
+    def test_dip_open_at_the_end_fails(self):
+        with self.assertRaises(measure.MeasureError):
+            change_figures(change_record([(CHANGE + 2e-9, 1.0, 0.5)]))
+
+    def test_bias_movement_in_both_orders(self):
+        figures = change_figures(change_record(steps={"vb_ps": -0.02, "pb_drv": 0.06}))
+        self.assertAlmostEqual(figures["vb_ps_move_mv"], 20.0, delta=0.1)
+        self.assertAlmostEqual(figures["pb_drv_move_mv"], 60.0, delta=0.1)
+        self.assertAlmostEqual(figures["bias_move_mv"], 60.0, delta=0.1)
+        figures = change_figures(change_record(steps={"vb_ps": 0.06, "pb_drv": -0.02}))
+        self.assertAlmostEqual(figures["bias_move_mv"], 60.0, delta=0.1)
+        self.assertAlmostEqual(figures["en_move_mv"], 0.0, delta=0.01)
+
+    def test_carrier_ripple_is_not_bias_movement(self):
+        figures = change_figures(change_record(ripple=0.05))
+        self.assertLess(figures["bias_move_mv"], 0.05)
+
+
+# ============================================================================
 # Files
 # ============================================================================
 
@@ -306,6 +397,68 @@ class FileTest(unittest.TestCase):
         self.assertAlmostEqual(float(figures["settle_ns"]), 30 * math.log(20), delta=0.3)
         self.assertAlmostEqual(float(figures["settle_drv_bottom_ns"]), 20 * math.log(20), delta=0.3)
         self.assertAlmostEqual(float(figures["standby_ua"]), 0.12, places=6)
+
+    def write_sweep(self, span=(1e9, 4e9)):
+        frequency = np.linspace(span[0], span[1], 301)
+        for code in measure.CODES:
+            # a single resonance at 2.5 GHz whose peak is 2 dB a code
+            s21 = 10 ** (2 * code / 20) / (1 + 4j * (frequency / 2.5e9 - 2.5e9 / frequency))
+            write_table(self.work.name, "s21_sweep_code%d.dat" % code,
+                        {"frequency": frequency, "s21r": s21.real, "s21i": s21.imag})
+
+    def test_s21_sweep_bench(self):
+        self.write_sweep()
+        status, out, _ = self.run_main("s21_sweep")
+        self.assertEqual(status, 0)
+        figures = dict(line.split(" = ") for line in out.splitlines())
+        self.assertAlmostEqual(float(figures["peak_ghz_code7"]), 2.5, places=6)
+        detune = 4 * (2.44 / 2.5 - 2.5 / 2.44)
+        self.assertAlmostEqual(float(figures["s21_code3_db"]),
+                               6 - 10 * math.log10(1 + detune ** 2), delta=0.01)
+
+    def test_s21_sweep_short_span_fails(self):
+        self.write_sweep(span=(1e9, 3e9))
+        status, out, err = self.run_main("s21_sweep")
+        self.assertEqual(status, 1)
+        self.assertIn("does not span", err)
+
+    def write_code_change(self):
+        for name in measure.CHANGE_RUNS.values():
+            write_table(self.work.name, name,
+                        change_record([(CHANGE + 1e-9, CHANGE + 9e-9, 0.1)], length=140e-9))
+
+    def test_code_change_bench(self):
+        self.write_code_change()
+        status, out, _ = self.run_main("code_change")
+        self.assertEqual(status, 0)
+        figures = dict(line.split(" = ") for line in out.splitlines())
+        self.assertAlmostEqual(float(figures["via000_dip_db"]), 20.0, delta=0.05)
+        # a cycle partly inside a deep dip reads below 1 dB, so each end
+        # may add up to one cycle
+        below = float(figures["via111_below_1db_ns"])
+        self.assertGreater(below, 8.0 - 0.1)
+        self.assertLess(below, 8.0 + 2e9 / F0)
+
+    def test_code_change_missing_run_fails(self):
+        self.write_code_change()
+        os.remove(os.path.join(self.work.name, measure.CHANGE_RUNS["via111"]))
+        status, out, err = self.run_main("code_change")
+        self.assertEqual(status, 1)
+        self.assertEqual(out, "")
+        self.assertIn("missing data file", err)
+
+    def test_code_change_garbled_run_fails(self):
+        self.write_code_change()
+        path = os.path.join(self.work.name, measure.CHANGE_RUNS["via000"])
+        with open(path) as handle:
+            lines = handle.readlines()
+        lines[5000] = lines[5000].replace("e", "x", 1)
+        with open(path, "w") as handle:
+            handle.writelines(lines)
+        status, out, err = self.run_main("code_change")
+        self.assertEqual(status, 1)
+        self.assertEqual(out, "")
+        self.assertIn("unparsed number", err)
 
 
 if __name__ == "__main__":

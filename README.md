@@ -145,6 +145,11 @@ results to `doc/records/`, failures included.
 | `make record-power-ss_hot` | power bench at ss_hot | `power_ss_hot.txt` |
 | `make record-stability-extracted` | stability bench at tt on the extracted array | `stability_extracted.txt` |
 | `make layout-png` | picture of the drawn array | `doc/driver_array_layout.png` |
+| `make record-code-change` | code change 011 to 100 with 1 ns of skew at ss_cold, both orders | `code_change_ss_cold.txt` |
+
+The code change bench is configured in `mk/records.toml`, which includes
+`signoff/step_pa.toml`, so it runs only through its target and never in
+`signoff run`.
 
 The project needs the sign-off command `signoff`, ngspice 45, xschem,
 Yosys, Magic, Netgen, KLayout with its Python module, Python 3 with NumPy
