@@ -15,10 +15,11 @@ CROSSING_CONFIG  = build/crossings/crossings.toml
 
 RECORD_CONFIG    = mk/records.toml
 CODE_CHANGE_RUN  = build/code_change/spec/code_change/ss_cold
+PLOT_LANES       = plots-tt plots-ss
 
 .PHONY: all views layout layout-png typical test check signoff record-power-ss_hot \
 	record-stability-extracted crossings $(CROSSING_BENCHES:%=crossings-%) mismatch-ss_cold \
-	record-code-change clean
+	record-code-change plots $(PLOT_LANES) clean
 .DELETE_ON_ERROR:
 
 all: views layout typical
@@ -172,6 +173,49 @@ record-code-change: views layout
 	} > doc/records/code_change_ss_cold.txt; \
 	test $$status -eq 0
 	test $$(grep -cE '^via(000|111)_' doc/records/code_change_ss_cold.txt) -eq 18
+
+# Datasheet plots. The two lanes hold one power run each. A failed run is
+# left for its plot to find, and the power plots come last because they
+# need the model bench's model_sweep.dat.
+plots: views layout
+	rm -rf build/plots
+	mkdir -p build/plots doc
+	$(MAKE) --no-print-directory -j2 $(PLOT_LANES)
+	python3 scripts/plots.py s21 --run $(call plot_run_dir,s21_sweep,tt) --out doc/s21_modes_tt.png \
+		--note "Made by scripts/plots.py (make plots) from signoff sim $(RECORD_CONFIG) s21_sweep --corner tt --samples 0, driver_array extracted"
+	python3 scripts/plots.py wake --run tt=$(call plot_run_dir,wake,tt) \
+		--run ss_cold=$(call plot_run_dir,wake,ss_cold) --out doc/wake_up.png \
+		--note "Made by scripts/plots.py (make plots) from signoff sim $(CONFIG) wake --corner tt and --corner ss_cold --samples 0, driver_array extracted"
+	@for corner in tt ss_hot; do \
+		echo "== power plot at $$corner"; \
+		python3 scripts/plots.py power --config $(CONFIG) --corner $$corner \
+			--run build/plots/power_$$corner/spec/power/$$corner \
+			--model build/plots/model_$$corner/spec/model/$$corner/model_sweep.dat \
+			--out doc/power_sweep_$$corner.png \
+			--note "Made by scripts/plots.py (make plots) from signoff sim $(CONFIG) power and model --corner $$corner --samples 0, driver_array extracted" \
+			|| exit 1; \
+	done
+
+plot_run_dir = build/plots/$(1)_$(2)/spec/$(1)/$(2)
+
+# One signoff sim run of a plot, its exit status kept beside its log
+define plot_run
+echo "== $(2) at $(3)"; \
+signoff sim $(1) $(2) --corner $(3) --samples 0 -j 1 --out build/plots/$(2)_$(3) \
+	> build/plots/$(2)_$(3).log 2>&1; \
+echo $$? > build/plots/$(2)_$(3).status
+endef
+
+plots-tt:
+	@$(call plot_run,$(CONFIG),power,tt)
+	@$(call plot_run,$(CONFIG),model,tt)
+	@$(call plot_run,$(RECORD_CONFIG),s21_sweep,tt)
+	@$(call plot_run,$(CONFIG),wake,tt)
+
+plots-ss:
+	@$(call plot_run,$(CONFIG),power,ss_hot)
+	@$(call plot_run,$(CONFIG),model,ss_hot)
+	@$(call plot_run,$(CONFIG),wake,ss_cold)
 
 clean:
 	rm -rf build

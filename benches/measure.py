@@ -422,6 +422,7 @@ def measure_power(folder, vdd):
     return power_figures(POWER_LEVELS, pout, pin, idd, vdd, swing, s21_db)
 
 
+# Edge of benches/code_change.sp
 CHANGE_EDGE = 60e-9
 STEADY_SPAN = 30e-9
 STEADY_BAND_DB = 0.1

@@ -146,18 +146,21 @@ results to `doc/records/`, failures included.
 | `make record-stability-extracted` | stability bench at tt on the extracted array | `stability_extracted.txt` |
 | `make layout-png` | picture of the drawn array | `doc/driver_array_layout.png` |
 | `make record-code-change` | code change 011 to 100 with 1 ns of skew at ss_cold, both orders | `code_change_ss_cold.txt` |
+| `make plots` | S21 sweep at tt, power and model benches at tt and ss_hot, wake bench at tt and ss_cold | PNG plots in `doc/` |
 
-The code change bench is configured in `mk/records.toml`, which includes
-`signoff/step_pa.toml`, so it runs only through its target and never in
-`signoff run`.
+The code change and S21 sweep benches are configured in
+`mk/records.toml`, which includes `signoff/step_pa.toml`, so they run
+only through these targets and never in `signoff run`. The power plots
+need the model bench's `model_sweep.dat`, so `make plots` stops at them
+until the real-number model is built.
 
 The project needs the sign-off command `signoff`, ngspice 45, xschem,
 Yosys, Magic, Netgen, KLayout with its Python module, Python 3 with NumPy
-and the SKY130 PDK under `$PDK_ROOT`. The last line of a sign-off run is
-its verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that
-everything that failed stands in `signoff/pending` with its reason. The
-real-number model and the logic bench and flow are not built yet, and
-their rows stand there.
+and Matplotlib, and the SKY130 PDK under `$PDK_ROOT`. The last line of a
+sign-off run is its verdict, and only SIGNOFF PASS is signed off. SIGNOFF
+OPEN means that everything that failed stands in `signoff/pending` with
+its reason. The real-number model and the logic bench and flow are not
+built yet, and their rows stand there.
 
 ## 5. Documents
 
@@ -167,3 +170,5 @@ their rows stand there.
 | `doc/design_notes.rst` | design failures met on the way, with cause and fix |
 | `doc/records/` | results of sweeps too long for CI, and the compression attempts |
 | `doc/driver_array_layout.png` | the drawn driver array |
+| `doc/s21_modes_tt.png` | S21 of every gain code from 1 to 4 GHz at tt |
+| `doc/wake_up.png` | driver and power stage currents after the enable edge at tt and ss_cold |
