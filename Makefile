@@ -7,11 +7,13 @@ export PDK_ROOT
 
 CELLS    = bias_gen input_match driver_array interstage_match power_stage output_match
 NETLISTS = $(CELLS:%=build/netlist/%.spice)
-BENCHES  = gain stability wake drive power logic flow
+BENCHES  = gain stability wake drive power model logic flow
 CONFIG   = signoff/step_pa.toml
 
 CROSSING_BENCHES = power gain wake
 CROSSING_CONFIG  = build/crossings/crossings.toml
+
+MODEL_CORNERS    = tt ss_hot ss_cold ff_hot ff_cold ss_lowrc_hot
 
 RECORD_CONFIG    = mk/records.toml
 CODE_CHANGE_RUN  = build/code_change/spec/code_change/ss_cold
@@ -19,7 +21,7 @@ PLOT_LANES       = plots-tt plots-ss
 
 .PHONY: all views layout layout-png typical test check signoff record-power-ss_hot \
 	record-stability-extracted crossings $(CROSSING_BENCHES:%=crossings-%) mismatch-ss_cold \
-	record-code-change plots $(PLOT_LANES) clean
+	record-code-change record-model $(MODEL_CORNERS:%=record-model-%) plots $(PLOT_LANES) clean
 .DELETE_ON_ERROR:
 
 all: views layout typical
@@ -173,6 +175,32 @@ record-code-change: views layout
 	} > doc/records/code_change_ss_cold.txt; \
 	test $$status -eq 0
 	test $$(grep -cE '^via(000|111)_' doc/records/code_change_ss_cold.txt) -eq 18
+
+# Model and power bench at every corner of the configuration, three corners
+# at a time. A failed run is left for the record, which names it and then
+# fails the target. Each corner's fitted parameters are kept in model/params.
+record-model: views layout
+	rm -rf build/record_model
+	mkdir -p build/record_model doc/records
+	$(MAKE) --no-print-directory -j3 $(MODEL_CORNERS:%=record-model-%)
+	@for corner in $(MODEL_CORNERS); do \
+		fitted=build/record_model/model.$$corner/spec/model/$$corner/step_pa_model_params.svh; \
+		if [ -s $$fitted ]; then \
+			mkdir -p model/params/$$corner; \
+			{ head -n 1 $$fitted; echo "// Kept by 'make record-model' from signoff sim $(CONFIG) model --corner $$corner --samples 0"; \
+			  tail -n +2 $$fitted; } > model/params/$$corner/step_pa_model_params.svh; \
+		fi; \
+	done
+	python3 scripts/model_record.py --config $(CONFIG) --runs build/record_model \
+		--out doc/records/model_vs_transistors.txt $(MODEL_CORNERS)
+
+$(MODEL_CORNERS:%=record-model-%): record-model-%:
+	@for bench in model power; do \
+		echo "== $$bench at $*"; \
+		signoff sim $(CONFIG) $$bench --corner $* --samples 0 -j 1 \
+			--out build/record_model/$$bench.$* > build/record_model/$$bench.$*.log 2>&1; \
+		echo $$? > build/record_model/$$bench.$*.status; \
+	done
 
 # Datasheet plots. The two lanes hold one power run each. A failed run is
 # left for its plot to find, and the power plots come last because they

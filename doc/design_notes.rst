@@ -190,3 +190,34 @@ and the whole amplifier now loses 0.2 to 0.4 dB of top-mode S21 and
 0.06 dB of least step against the schematic (gain bench at tt,
 ss_lowrc_hot and ff_cold). The estimates were removed from the schematic,
 because the extraction now supplies them.
+
+14. Model fit led by the saturated points
+=========================================
+
+The first fits of the model weighted every point of the two drive sweeps
+equally. The heavily compressed points then set the Rapp knee, and the
+model's 1-dB point missed the power bench's by -0.33 dB at ss_hot and
++1.09 dB at ff_cold (model bench of the first fit). The power stage with
+its output network compresses softly from about 0.3 dB at low drive at
+ff_cold and then sharply, a shape that one Rapp curve cannot follow over
+the whole sweep. The fit now weights each point by its distance from 1 dB
+of compression (a Gaussian of 1 dB width plus a floor of 2 %), and the
+power stage's sweep has points every 0.3 V of drive through its knee. The
+model's 1-dB point is now within 0.00 dB of the transistors at ss_hot and
+within 0.55 dB at every corner (``make record-model``,
+``doc/records/model_vs_transistors.txt``).
+
+15. Power stage bias fault the model cannot fit
+===============================================
+
+The first choice of planted fault for the compression row halved the power
+stage's mirror ratio (the replica drawn with eight fingers instead of
+four). The quiescent current fell from 10.7 mA to about 5.6 mA at ss_hot,
+the stage's small-signal gain fell by 4.6 dB, and its gain then rose by
+2.6 dB with drive before it compressed. No Rapp curve has such an
+expansion, so the model bench stopped on a fit that missed by 1.61 dB rms
+(model bench at ss_hot on a patched copy). A stopped bench fails its row,
+but it does not move the model's figure, so the planted fault is the
+output choke's loss entered as 39.9 ohm instead of 3.99 ohm. It drops the
+model's 1-dB point at ss_hot from 11.50 dBm to 4.23 dBm (model bench on a
+patched copy, first fit).

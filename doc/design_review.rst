@@ -14,8 +14,7 @@ specification and the plan, and it was fixed before any block was drawn. A
 second reading of the plan and the specification added R8, and a reading of
 the re-sized power stage and the drawn array added R9 to R12. The table
 below keeps each finding with its failing case, its severity, the fix and
-the test or run that covers it. A cover that names a later part is not yet
-in place, and its part stands in ``signoff/pending``.
+the test or run that covers it.
 
 .. list-table::
    :header-rows: 1
@@ -41,9 +40,12 @@ in place, and its part stands in ``signoff/pending``.
      - high
      - 50 ohm drain load, swing budget with every loss, model as a cascade
        of two Rapp curves fitted to loaded blocks.
-     - power bench at tt (``p1db_dbm``, ``drv_swing_p1db_v``) and the
-       ss_hot transistor sweep (``make record-power-ss_hot``). The
-       compression row on the model comes with the model.
+     - ``compression`` row on the model at ss_hot (model bench, two Rapp
+       curves fitted at the run's corner), the model's 1-dB point beside
+       the power bench's at every corner (``make record-model``,
+       ``doc/records/model_vs_transistors.txt``), the ss_hot transistor
+       sweep (``make record-power-ss_hot``), and the planted fault
+       ``tests/faults/output_choke_loss.patch`` on the compression row.
    * - R3
      - Gain change 011 to 100 with 1 ns of skew reads 000 and, with the
        bias gated by the code, puts the PA to sleep mid-packet.
@@ -55,7 +57,9 @@ in place, and its part stands in ``signoff/pending``.
        every code change with its bits 1 ns apart in every order and fails
        if ``en`` or ``en_b`` moves. The planted fault
        ``tests/faults/gain_ctrl_en_gated.patch`` must fail that row. The
-       code-change transient is not built yet.
+       code-change transient at ss_cold with the carrier on
+       (``make record-code-change``,
+       ``doc/records/code_change_ss_cold.txt``) records the output dip.
    * - R4
      - ss_cold wake-up. Slew of reference-fed nodes and two-pole settling
        to 1% of gate voltage exceed 500 ns at 50 ns a node.
@@ -67,13 +71,18 @@ in place, and its part stands in ``signoff/pending``.
      - Drive row at 1.98 V with the stack gate decoupled. The top device
        sees about 2.4 V drain-source and the bottom one 1.2 V.
      - medium
-     - Finite stack gate capacitor (0.45 pF) so the gate follows the drain.
+     - Finite stack gate capacitor (0.45 pF in the first cut) so the gate
+       follows the drain. The re-sized stage has a top device twice the
+       bottom one and a 1.8 pF stack gate capacitor, and its peaks are
+       held by the same row.
      - drive bench peaks at every corner and the ``device_stress`` row.
    * - R6
      - No configuration holds the drawn driver array to DRC and LVS.
      - high
      - ``signoff/driver_array.toml`` of kind analog with the layout.
-     - comes with the layout (pending).
+     - ``signoff/driver_array.toml`` in every CI run, and the planted
+       fault ``tests/faults/driver_array_cascode_gate_open.patch`` on its
+       lvs check.
    * - R7
      - Benches and faults exceed the CPU budget.
      - medium

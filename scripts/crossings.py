@@ -146,11 +146,12 @@ def failure_reason(lines, prefix):
     return lines[-1].strip() if lines else "no output"
 
 
-def read_run(folder, bench, corner):
+def read_run(folder, bench, corner, wanted=None):
     """Figures of one signoff sim run, or raise with the reason it failed.
 
     Exit status 1 with a figures line is a run in which signoff judged a row
-    missed, so its figures still count.
+    missed, so its figures still count. wanted names the figures that must
+    be there, by default the bench's own in BENCHES.
     """
     base = os.path.join(folder, "%s.%s" % (bench, corner))
     try:
@@ -182,7 +183,9 @@ def read_run(folder, bench, corner):
     if status == 1 and not any(MISSED_ROW.match(line) for line in lines):
         raise CrossingError("exit 1 with no row missed")
 
-    for name, _ in BENCHES[bench]:
+    if wanted is None:
+        wanted = [name for name, _ in BENCHES[bench]]
+    for name in wanted:
         if name not in figures:
             raise CrossingError("no figure %s" % name)
     return figures

@@ -1,0 +1,708 @@
+.. ---------------------------------------------------------------------------
+.. datasheet.rst    Datasheet of the step PA
+.. ---------------------------------------------------------------------------
+
+=====================================================
+Step PA: 2.44 GHz transmit amplifier with stepped gain
+=====================================================
+
+1. Description
+==============
+
+The step PA is a two-stage transmit power amplifier for 2.44 GHz, built
+from SKY130 1.8 V devices for a duty-cycled sensor-node radio. A
+switched-cascode driver steps the gain through six modes from a 3-bit code,
+and a stacked class-AB power stage delivers more than 8 dBm at its 1-dB
+point into 50 ohm. A switched mirror bias generator wakes both stages within
+300 ns of the enable edge at every corner and draws well under a microamp
+with the enable low. The decoder is a small block of standard cells, and a
+real-number SystemVerilog model with parameters fitted at each corner
+stands in for the amplifier in chip simulations.
+
+The gain code switches the driver's three segments, weighted 1, 2 and 3
+units, so the driver's width and current step from one to six units. The
+bias and the power stage follow the enable alone, so a code change never
+passes through sleep. Code 000 mutes the output with the bias up.
+
+Every figure in this datasheet comes from ngspice on the whole circuit at
+transistor level, with the driver array taken from its Magic extraction
+(capacitance only) and the other blocks from their xschem schematics, unless
+it is marked as the model's. Each figure names the run that made it.
+
+2. Block diagram
+================
+
+The signal runs from left to right through five blocks, and the controls
+come from below.
+
+.. code-block:: text
+
+    rf_in -> input_match -> driver_array -> interstage_match -> power_stage -> output_match -> rf_out
+                            [drawn, Magic]
+                             ^ seg_on[2:0], pb_drv, vpark        ^ vb_ps       ^ en (stack gate)
+              iref -> bias_gen <- en, en_b <- gain_ctrl <- enable, gain[2:0]
+
+The blocks are listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 52 30
+
+   * - Block
+     - Contents
+     - View
+   * - input_match
+     - series coil, shunt MIM capacitor and 200 ohm shunt to 50 ohm
+     - schematic, coil off core
+   * - driver_array
+     - six unit cascode pairs in segments of 1, 2 and 3 units, each segment
+       with its own coupling capacitor, switched bias branch, replica,
+       cascode gate inverter and park clamp
+     - schematic and Magic layout, extracted
+   * - interstage_match
+     - 3.1 nH load coil, 140 ohm damping, 6.4 pF coupling capacitor,
+       2 kohm gate feed from vb_ps with a 2 pF decoupling capacitor
+     - schematic, coil off core
+   * - power_stage
+     - 960 um common-source device under a 1920 um cascode, as repeated
+       480 um instances, stack gate on 4.4 kohm and 1.8 pF
+     - schematic
+   * - output_match
+     - 2.6 nH choke, 2.64 pF series MIM capacitor and 3.9 nH shunt coil,
+       an L section from 50 ohm to 27.7 ohm at the drain
+     - schematic, coils off core
+   * - bias_gen
+     - reference switch, nmos and pmos mirrors, power stage replica, vpark
+       and sleep switches
+     - schematic
+   * - gain_ctrl
+     - decoder in SystemVerilog, synthesised to sky130_fd_sc_hd cells
+     - RTL, cell netlist, OpenROAD flow for timing
+
+Coils are modelled as an inductor with a series resistor for a Q of 10 at
+2.44 GHz, since they lie off the drawn core.
+
+3. Pins
+=======
+
+The pins of ``step_pa`` are listed below. Every supply is at the same
+voltage, 1.62 to 1.98 V.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 14 68
+
+   * - Pin
+     - Direction
+     - Function
+   * - rf_in
+     - input
+     - RF input, 50 ohm
+   * - rf_out
+     - output
+     - RF output into a 50 ohm load
+   * - vdd
+     - supply
+     - bias, logic and cascode gate drive
+   * - vdd_drv
+     - supply
+     - driver current, through the interstage coil
+   * - vdd_pa
+     - supply
+     - power stage current, through the output choke
+   * - vss
+     - ground
+     - substrate and every block
+   * - iref
+     - input
+     - 20 uA reference current, sourced into the pin
+   * - enable
+     - input
+     - high to operate, low to sleep, weak pull-down
+   * - gain0, gain1, gain2
+     - input
+     - gain code weighing 1, 2 and 3 units, weak pull-downs
+
+A floating enable reads as sleep. With the enable low, every device gate and
+the reference are pulled off whatever the gain pins hold.
+
+4. Modes
+========
+
+The gain code selects the mode below. The S21 and the idle currents are at
+tt from the model bench (``signoff sim signoff/step_pa.toml model --corner
+tt --samples 0``): S21 from its whole-circuit sweep, and the currents from
+its operating points of the whole circuit with no carrier.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 10 10 16 16 16 16 16
+
+   * - Code
+     - Mode
+     - S21 at tt (dB)
+     - vdd (mA)
+     - vdd_drv (mA)
+     - vdd_pa (mA)
+     - Total (mA)
+   * - 000
+     - muted
+     - 
+     - 0.13
+     - 0.00
+     - 10.71
+     - 10.84
+   * - 001
+     - 1
+     - 7.15
+     - 0.35
+     - 0.83
+     - 10.71
+     - 11.89
+   * - 010
+     - 2
+     - 13.16
+     - 0.35
+     - 1.66
+     - 10.71
+     - 12.72
+   * - 011
+     - 3
+     - 16.57
+     - 0.57
+     - 2.50
+     - 10.71
+     - 13.78
+   * - 100
+     - 3
+     - 16.70
+     - 0.35
+     - 2.50
+     - 10.71
+     - 13.56
+   * - 101
+     - 4
+     - 19.06
+     - 0.57
+     - 3.33
+     - 10.71
+     - 14.61
+   * - 110
+     - 5
+     - 20.94
+     - 0.57
+     - 4.16
+     - 10.71
+     - 15.44
+   * - 111
+     - 6
+     - 22.42
+     - 0.80
+     - 4.99
+     - 10.71
+     - 16.50
+
+Each segment that is on draws 0.22 mA from vdd in its replica and bias
+branch, so codes 011 and 100 differ in vdd current. They also differ by
+0.13 dB in S21, because one segment of three units and two of one and two
+units load the drain differently.
+
+5. Electrical characteristics
+=============================
+
+5.1 Corners
+-----------
+
+The corners are listed below. Resistors and capacitors sit at their high
+corner with slow transistors and at their low corner with fast ones, and the
+crossing ss_lowrc_hot puts slow transistors with low resistors and
+capacitors, where the matching networks detune most.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 16 16 16 32
+
+   * - Corner
+     - Process
+     - Supply (V)
+     - Temp (C)
+     - Resistors and capacitors
+   * - tt
+     - tt
+     - 1.80
+     - 27
+     - nominal
+   * - ss_hot
+     - ss
+     - 1.62
+     - 85
+     - high
+   * - ss_cold
+     - ss
+     - 1.62
+     - -40
+     - high
+   * - ff_hot
+     - ff
+     - 1.98
+     - 85
+     - low
+   * - ff_cold
+     - ff
+     - 1.98
+     - -40
+     - low
+   * - ss_lowrc_hot
+     - ss
+     - 1.62
+     - 85
+     - low
+
+5.2 Figures at every corner
+---------------------------
+
+The table below gives each row of the specification and the project's own
+rows at each corner. Each figure comes from ``signoff run
+signoff/step_pa.toml`` of this revision in CI, one run of each bench at each
+corner with mismatch off, and the bench is named in the first column. The
+source is the whole circuit with the driver array extracted, except the two
+model rows.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 26 10 10 9 9 9 9 9 9
+
+   * - Figure (bench)
+     - Limit
+     - Source
+     - tt
+     - ss_hot
+     - ss_cold
+     - ff_hot
+     - ff_cold
+     - ss_lowrc_hot
+   * - S21, top mode (gain), dB
+     - >= 12
+     - extracted
+     - 22.42
+     - 20.36
+     - 22.20
+     - 22.03
+     - 24.58
+     - 16.98
+   * - Gain span (gain), dB
+     - >= 8
+     - extracted
+     - 15.27
+     - 15.26
+     - 15.26
+     - 15.28
+     - 15.26
+     - 15.43
+   * - Least mode step (gain), dB
+     - >= 0.1
+     - extracted
+     - 1.476
+     - 1.483
+     - 1.484
+     - 1.465
+     - 1.463
+     - 1.486
+   * - S11, worst mode (gain), dB
+     - <= -8
+     - extracted
+     - -20.76
+     - -17.63
+     - -17.39
+     - -16.55
+     - -15.67
+     - -16.48
+   * - Rollett mu, 0.1 to 10 GHz (stability)
+     - > 1
+     - extracted
+     - 1.220
+     - 1.209
+     - 1.212
+     - 1.234
+     - 1.244
+     - 1.220
+   * - Wake-up (wake), ns
+     - <= 500
+     - extracted
+     - 194
+     - 242
+     - 281
+     - 155
+     - 161
+     - 188
+   * - Output power at -3 dBm in (drive), dBm
+     - >= 8
+     - extracted
+     - 15.43
+     - 13.52
+     - 14.80
+     - 15.81
+     - 16.81
+     - 11.99
+   * - Output 1-dB point (power), dBm
+     - >= 8
+     - extracted
+     - 12.86
+     - 11.50
+     - 13.24
+     - 12.97
+     - 11.52
+     - 10.63
+   * - Output 1-dB point (model), dBm
+     - >= 8 at ss_hot
+     - model
+     - 13.01
+     - 11.50
+     - 13.30
+     - 13.30
+     - 12.07
+     - 10.75
+   * - Model S21 error, six modes (model), dB
+     - <= 1
+     - model
+     - 0.064
+     - 0.053
+     - 0.053
+     - 0.077
+     - 0.075
+     - 0.085
+   * - Power sweep reference error (power), dB
+     - <= 0.05
+     - extracted
+     - 0.001
+     - 0.001
+     - 0.006
+     - 0.000
+     - 0.001
+     - 0.000
+
+S11 is a stretch row of the specification and gates nothing. The model's
+1-dB point is judged at ss_hot only, where the specification states the
+compression row, and the model's S21 at every corner.
+
+5.3 Figures at one corner
+-------------------------
+
+The rows below are stated at one corner, or over mismatch samples. Each
+comes from the same CI run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 14 14 38
+
+   * - Figure (bench)
+     - Limit
+     - Value
+     - Corner and source
+   * - Standby current, enable low (wake)
+     - <= 2 uA
+     - 0.298 uA
+     - ff_hot, extracted
+   * - Supply current at 8 dBm out (power)
+     - <= 30 mA
+     - 25.1 mA
+     - tt, extracted
+   * - Peak PAE, top mode (power)
+     - >= 20 %
+     - 37.5 %
+     - tt, extracted (stretch row)
+   * - Largest device voltage at 8 dBm, modes 6 and 5 (drive)
+     - <= 1.98 V
+     - 1.457 V
+     - ff_hot, extracted
+   * - Largest device voltage at 8 dBm, modes 6 and 5 (drive)
+     - <= 1.98 V
+     - 1.387 V
+     - ff_cold, extracted
+   * - Least mode step over 10 mismatch samples (gain)
+     - >= 0.1 dB
+     - 1.433 dB
+     - tt, extracted
+   * - Failed checks of the logic bench (logic)
+     - 0
+     - 0
+     - Icarus, RTL and model
+   * - Unknown decoder outputs with the enable low (logic)
+     - 0
+     - 0
+     - Icarus, RTL
+   * - Worst slack of gain_ctrl, slow and fast corners (flow)
+     - >= 0 ns
+     - 0.190 ns
+     - OpenROAD, routed
+   * - Routing violations of gain_ctrl (flow)
+     - 0
+     - 0
+     - OpenROAD, routed
+
+The driver array alone (``signoff run signoff/driver_array.toml``) has no
+DRC error, matches LVS, and gives 12.71 dB of voltage gain into its
+interstage load at tt, 11.19 dB at ss_hot and 14.30 dB at ff_cold.
+
+5.4 Model against transistors
+-----------------------------
+
+The model's 1-dB point is compared below with the power bench's at every
+corner, from ``make record-model`` (``doc/records/model_vs_transistors.txt``).
+The model runs from its own fit at each corner, and the transistor figure
+from the whole circuit's input sweep.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 25 25 25 25
+
+   * - Corner
+     - Model (dBm)
+     - Transistors (dBm)
+     - Model less transistors (dB)
+   * - tt
+     - 13.01
+     - 12.86
+     - +0.15
+   * - ss_hot
+     - 11.50
+     - 11.50
+     - +0.00
+   * - ss_cold
+     - 13.30
+     - 13.24
+     - +0.05
+   * - ff_hot
+     - 13.30
+     - 12.97
+     - +0.33
+   * - ff_cold
+     - 12.07
+     - 11.52
+     - +0.55
+   * - ss_lowrc_hot
+     - 10.75
+     - 10.63
+     - +0.12
+
+The model reads high at the fast corners, where the power stage compresses
+softly from low drive and a Rapp curve cannot follow it.
+
+6. Typical curves
+=================
+
+S21 of every gain code from 1 to 4 GHz at tt is shown below (``make
+plots``, gain codes from the S21 sweep bench, extracted).
+
+.. image:: s21_modes_tt.png
+
+Output power, gain, supply current and PAE against available input power in
+the top mode are shown below at tt and ss_hot, the transistors from the
+power bench beside the model's curve (``make plots``).
+
+.. image:: power_sweep_tt.png
+
+.. image:: power_sweep_ss_hot.png
+
+The driver and power stage currents after the enable edge, with no carrier,
+are shown below at tt and ss_cold (``make plots``, wake bench, extracted).
+
+.. image:: wake_up.png
+
+The drawn driver array is shown below (``make layout-png``).
+
+.. image:: driver_array_layout.png
+
+7. Real-number model
+====================
+
+7.1 Equations
+-------------
+
+The model, ``model/step_pa_model.sv``, is a real-number module with the
+IP's pins. It contains the decoder's RTL, so its modes follow the same
+logic as the chip. The RF pins carry the carrier's envelope as a peak
+voltage in a 50 ohm system: ``rf_in`` is the incident wave and ``rf_out``
+the voltage across the load, so the model's S21 is ``rf_out / rf_in``.
+
+The output is a cascade of two Rapp curves, each of the form
+``y = g x / (1 + (g x / vsat)^(2p))^(1/(2p))``. The first is the driver
+with its input and interstage networks, from the incident wave to the power
+stage gate, with the gain ``G_DRV_Mn`` of mode n and the knee ``VSAT_DRV``
+and ``P_DRV``. The second is the power stage with its output network, from
+the gate to rf_out, with ``G_PS``, ``VSAT_PS`` and ``P_PS``. Code 000 and
+the enable low give a zero output.
+
+The supply currents are ``I_BIAS`` plus ``I_SEG`` for each segment that is
+on (vdd), ``I_DRV_Mn`` (vdd_drv), and ``I_PS_Q + K_PS1 a + K_PS2 a^2``
+(vdd_pa), where a is the output amplitude. With the enable low the model
+draws ``I_STANDBY``. After the enable rises, each stage's current and gain
+follow ``1 - exp(-(t - T) / TAU)`` after a delay T, with ``T_DRV_NS`` and
+``TAU_DRV_NS`` for the driver and ``T_PS_NS`` and ``TAU_PS_NS`` for the
+power stage, updated on a 1 ns step until settled.
+
+7.2 Parameters
+--------------
+
+The parameters come from the model bench of ``signoff/step_pa.toml``, which
+simulates the blocks at the run's corner through the corner's models and
+cells. Its simulations are listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 78
+
+   * - Deck
+     - What it gives
+   * - ``benches/model/driver.sp``
+     - Input network and driver array loaded by the interstage, power
+       stage and output network: the gain to the power stage gate of every
+       code (AC), the idle currents of every code, and a drive sweep from
+       -20 to 0 dBm in the top mode for the first Rapp curve.
+   * - ``benches/model/power.sp``
+     - Power stage and output network, fed through the interstage from a
+       resistive source at the driver's drain: the gain from gate to
+       rf_out (AC) and a drive sweep through its knee for the second
+       curve and the current terms.
+   * - ``benches/model/wake.sp``
+     - The whole circuit after an enable edge, with no carrier: each
+       stage's delay and time constant and the standby current.
+   * - ``benches/model/whole.sp``
+     - S21 of the whole circuit in every code, for the comparison.
+
+``scripts/model_fit.py`` fits the two curves with the points weighted most
+near 1 dB of compression, writes the parameter file, and runs
+``benches/model/model_sweep.sv`` in Icarus. That bench prints the model's
+S21 in every code and its output 1-dB point from a 0.01 dB input sweep in
+the top mode. The bench prints ``ocp1db_dbm`` and ``s21_error_db``, the
+largest difference from the whole circuit's S21 over the codes. It stops
+with an error when a simulation fails, or when a fit lands on its search
+edge, never compresses by 0.5 dB or misses its points by more than 0.3 dB
+weighted rms.
+
+7.3 Use in a chip simulation
+----------------------------
+
+The parameters of each corner are kept in
+``model/params/CORNER/step_pa_model_params.svh`` by ``make record-model``.
+A chip simulation compiles the model with the decoder and picks a corner by
+its include path, as below.
+
+.. code-block:: text
+
+    iverilog -g2012 -I model/params/tt model/step_pa_model.sv rtl/gain_ctrl.sv ...
+
+The supplies and the reference are real inputs. Supplies more than 10 %
+from the fitted voltage, or a reference outside 15 to 25 uA, give a zero
+output and a warning at the enable edge. The currents are read by
+hierarchy as ``i_vdd``, ``i_vdd_drv``, ``i_vdd_pa`` and ``idd`` in amperes,
+and ``units`` and ``s21_small_db`` give the mode and its small-signal gain.
+Run at least 1 us after an enable edge before reading a settled gain.
+
+The model follows the envelope of one carrier at 2.44 GHz. It has no
+frequency response, noise, phase, harmonics or memory, and a code change
+switches its gain at once. The driver's knee is fitted in the top mode and
+used in every mode, and the driver's current is taken as constant under
+drive.
+
+8. Largest safe input power
+===========================
+
+The drive bench drives the amplifier in modes 6 and 5 at every corner up to
+-3 dBm available from a 50 ohm source. Every device stays within its 1.98 V
+rating up to that level at every corner, so -3 dBm is the largest input that
+is safe here. Higher inputs were not simulated and are not covered. At 8 dBm
+out the largest device voltage is 1.457 V at ff_hot and 1.387 V at ff_cold
+(drive bench in CI).
+
+9. Gain changes while transmitting
+==================================
+
+A code change from 011 to 100 toggles all three bits. With 1 ns of skew it
+reads 000 or 111 for that nanosecond. The bias follows the enable alone, so
+it stays up in both orders. The output still dips, because the segments that
+switch on need a few nanoseconds to bring up their own gate bias while the
+ones that switch off stop at once. The change was run at ss_cold in mode 3
+with -10 dBm available (``make record-code-change``,
+``doc/records/code_change_ss_cold.txt``), with the figures below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 30 30
+
+   * - Figure
+     - Reads 000 first
+     - Reads 111 first
+   * - Steady output before the change
+     - 5.94 dBm
+     - 5.94 dBm
+   * - Deepest dip below the steady output
+     - 43.8 dB
+     - 36.7 dB
+   * - Time more than 1 dB below
+     - 11.1 ns
+     - 9.0 ns
+   * - Largest move of pb_drv
+     - 103 mV
+     - 61 mV
+   * - Largest move of vb_ps
+     - 15 mV
+     - 11 mV
+
+A radio that changes the code within a packet loses about 10 ns of carrier,
+against the wake-up time of about 300 ns that a code reading 000 would cost
+if the bias followed the code.
+
+10. Changes from the reference design
+=====================================
+
+The switched-cascode gain control follows the thesis on a 2.4 GHz power
+amplifier with digital gain control in 0.13 um CMOS (chapter 3, section
+3.2). The changes for this IP are listed below with their reasons.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 35 35
+
+   * - Item
+     - Reference design
+     - Step PA, and why
+   * - Process and supply
+     - 0.13 um CMOS at 1.8 V
+     - SKY130 1.8 V devices, 1.62 to 1.98 V, -40 to 85 C, since the IP is
+       built on an open PDK.
+   * - Output power and current
+     - 15 dBm at the 1-dB point, up to 130 mA (its table 2.3)
+     - 8 dBm at the 1-dB point and at most 30 mA at 8 dBm, for a
+       duty-cycled sensor node whose battery budget sets the power.
+   * - Segment weights
+     - 40, 80 and 160 um (1 : 2 : 4), six combinations from 80 to 280 um
+       (its table 3.2)
+     - 1, 2 and 3 units, so the modes are one to six units and the gain
+       steps are even in units, with codes 011 and 100 both in mode 3.
+   * - Switched-off segment
+     - cascode gate switched to ground by an inverter buffer
+     - cascode gate at vpark, input gate at ground, cascode source clamped,
+       because a grounded cascode gate sees up to 2.5 V gate-drain at
+       1.98 V (review finding R1).
+   * - Bias and sleep
+     - internal diode-connected bias, no sleep state described
+     - switched mirror generator with a reference switch, waking in under
+       500 ns and sleeping under 2 uA, for duty-cycled use. The bias and
+       the stack gate follow the enable alone, so a skewed code change
+       never puts the amplifier to sleep (review finding R3).
+   * - Power stage
+     - stacked pair of 630 um and 675 um at 0.13 um (its section 3.1)
+     - stacked class-AB pair of 960 um under 1920 um, sized for about
+       50 mA of peak current into 27.7 ohm at 1.62 V.
+   * - Output network
+     - found by load pull, 2.9 nH and 2.8 pF (its section 3.1)
+     - an L section from 50 ohm to 27.7 ohm at the drain, with coils of
+       Q = 10 off the drawn core, sized for the swing at 1.62 V.
+   * - Model
+     - none
+     - real-number model fitted at every corner for chip simulations.
+
+The reference design measured 22.4 to 31 dB of power gain over its six modes
+(its table 4.6). The step PA has 15.3 dB of span from 7.1 to 22.4 dB at tt,
+since its modes are evenly spaced in units rather than in width.
