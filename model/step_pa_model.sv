@@ -106,17 +106,18 @@ module step_pa_model #(
         return x < 0.0 ? -linear : linear;
     endfunction
 
-    // Voltage gain from the incident wave to the power stage gate
-    real g_drv;
+    // Gain from the incident wave to the power stage gate, and the driver's
+    // quiescent current, of each mode
+    real g_drv, i_drv_q;
     always @*
         case (units)
-            1:       g_drv = G_DRV_M1;
-            2:       g_drv = G_DRV_M2;
-            3:       g_drv = G_DRV_M3;
-            4:       g_drv = G_DRV_M4;
-            5:       g_drv = G_DRV_M5;
-            6:       g_drv = G_DRV_M6;
-            default: g_drv = 0.0;
+            1:       begin g_drv = G_DRV_M1; i_drv_q = I_DRV_M1; end
+            2:       begin g_drv = G_DRV_M2; i_drv_q = I_DRV_M2; end
+            3:       begin g_drv = G_DRV_M3; i_drv_q = I_DRV_M3; end
+            4:       begin g_drv = G_DRV_M4; i_drv_q = I_DRV_M4; end
+            5:       begin g_drv = G_DRV_M5; i_drv_q = I_DRV_M5; end
+            6:       begin g_drv = G_DRV_M6; i_drv_q = I_DRV_M6; end
+            default: begin g_drv = 0.0;      i_drv_q = I_DRV_M0; end
         endcase
 
     // Driver with its interstage, then power stage with its output network
@@ -140,28 +141,16 @@ module step_pa_model #(
     // Supply currents
     // ========================================================================
 
-    // Quiescent driver current of each mode
-    real i_drv_q;
-    always @*
-        case (units)
-            1:       i_drv_q = I_DRV_M1;
-            2:       i_drv_q = I_DRV_M2;
-            3:       i_drv_q = I_DRV_M3;
-            4:       i_drv_q = I_DRV_M4;
-            5:       i_drv_q = I_DRV_M5;
-            6:       i_drv_q = I_DRV_M6;
-            default: i_drv_q = I_DRV_M0;
-        endcase
-
     // The class-AB stage draws more as its output grows, fitted as a
     // polynomial in the output amplitude.
-    real i_vdd, i_vdd_drv, i_vdd_pa, idd;
+    real i_vdd, i_vdd_drv, i_vdd_pa, idd, swing;
     always @* begin
+        swing = rf_out < 0.0 ? -rf_out : rf_out;
         if (awake) begin
             i_vdd     = I_BIAS + I_SEG * ((seg_on[0] === 1'b1) + (seg_on[1] === 1'b1)
                                            + (seg_on[2] === 1'b1));
             i_vdd_drv = i_drv_q * env_drv;
-            i_vdd_pa  = I_PS_Q * env_ps + K_PS1 * rf_out + K_PS2 * rf_out * rf_out;
+            i_vdd_pa  = I_PS_Q * env_ps + K_PS1 * swing + K_PS2 * swing * swing;
         end else begin
             i_vdd     = I_STANDBY;
             i_vdd_drv = 0.0;

@@ -8,6 +8,8 @@ amplifier from its enable pin and sleeps at well under a microamp. A small
 decoder in SystemVerilog turns the enable and the three gain bits into
 segment and bias controls.
 
+The datasheet is [`doc/datasheet.rst`](doc/datasheet.rst).
+
 The switched-cascode gain control follows the thesis on a 2.4 GHz power
 amplifier with digital gain control in 0.13 um CMOS (chapter 3). Its
 segments are weighted 1, 2 and 3 instead of 1, 2 and 4, and every segment
@@ -96,8 +98,8 @@ too.
 | Power sweep reference error (dB) | <= 0.05 | 0.001 | 0.001 | 0.006 | 0.000 | 0.001 | 0.000 |
 | S11 worst mode (dB), stretch | <= -8 | -20.76 | -17.63 | -17.39 | -16.55 | -15.67 | -16.48 |
 | Peak PAE (%), stretch | >= 20 | 37.5 | | | | | |
-| Output 1-dB compression, model (dBm) | >= 8 at ss_hot | pending | | | | | |
-| Model S21 error (dB) | <= 1 | pending | | | | | |
+| Output 1-dB compression, model (dBm) | >= 8 at ss_hot | 13.01 | 11.50 | 13.30 | 13.30 | 12.07 | 10.75 |
+| Model S21 error, six modes (dB) | <= 1 | 0.064 | 0.053 | 0.053 | 0.077 | 0.075 | 0.085 |
 
 The least mode step over 10 mismatch samples at tt is 1.433 dB (sample 2
 of `signoff sim signoff/step_pa.toml gain --corner tt --samples 10`,
@@ -111,7 +113,9 @@ The drive bench keeps every device within 1.98 V up to the highest input
 of -3 dBm in modes 6 and 5 at every corner (`pav_rated_dbm`). The power
 bench at tt gives 22.4 dB of small-signal gain and a driver drain swing of
 0.51 V peak at the 1-dB point. The compression row itself is judged on the
-real-number model, which is not built yet.
+real-number model at ss_hot (section 4), and the model's 1-dB point is
+recorded beside the power bench's at every corner in
+`doc/records/model_vs_transistors.txt` (`make record-model`).
 
 The corner crossings, each block's shortest bench once at six crossings,
 are in `doc/records/crossings.txt` (`make crossings`), and the gain bench
@@ -119,7 +123,28 @@ at ss_cold over 100 mismatch samples is in `doc/records/mismatch_ss_cold.txt`
 (`make mismatch-ss_cold`). Each record names its own run and says whether
 the array was extracted.
 
-## 4. Logic checks
+## 4. Real-number model
+
+`model/step_pa_model.sv` models the amplifier for chip simulations: the
+gain of each mode, compression as a cascade of two Rapp curves, the supply
+currents against mode and output power, and each stage's wake-up envelope.
+It contains the decoder's RTL. Its parameters for each corner are in
+`model/params/CORNER/step_pa_model_params.svh`, and a simulation picks a
+corner by its include path (`iverilog -g2012 -I model/params/tt ...`).
+
+The model bench (`signoff sim signoff/step_pa.toml model --corner C`)
+simulates the blocks at the corner through the corner's models and cells
+(`benches/model/*.sp`), fits the parameters with `scripts/model_fit.py`,
+runs the model in Icarus (`benches/model/model_sweep.sv`) and prints
+`ocp1db_dbm`, the model's output 1-dB point, and `s21_error_db`, its
+largest S21 difference from the whole circuit over the six modes. It fails
+when a simulation or a fit fails. The planted fault
+`tests/faults/output_choke_loss.patch` enters the output choke's loss as
+39.9 ohm instead of 3.99 ohm, and the compression row must fail on it. The
+model's equations, parameters and limits are in section 7 of the
+datasheet.
+
+## 5. Logic checks
 
 gain_ctrl is checked by two command benches of `signoff/step_pa.toml`.
 Both run once, at tt, because no transistor corner bears on a digital
@@ -180,7 +205,7 @@ corner. The planted fault `tests/faults/gain_ctrl_en_gated.patch` gates
 en and en_b by the gain code (review finding R3), and the logic bench
 must fail on it.
 
-## 5. Use
+## 6. Use
 
 Two commands do the whole set-up on a fresh machine.
 
@@ -206,14 +231,13 @@ results to `doc/records/`, failures included.
 | `make record-power-ss_hot` | power bench at ss_hot | `power_ss_hot.txt` |
 | `make record-stability-extracted` | stability bench at tt on the extracted array | `stability_extracted.txt` |
 | `make layout-png` | picture of the drawn array | `doc/driver_array_layout.png` |
+| `make record-model` | model and power benches at every corner, and each corner's fitted model parameters into `model/params/` | `model_vs_transistors.txt` |
 | `make record-code-change` | code change 011 to 100 with 1 ns of skew at ss_cold, both orders | `code_change_ss_cold.txt` |
 | `make plots` | S21 sweep at tt, power and model benches at tt and ss_hot, wake bench at tt and ss_cold | PNG plots in `doc/` |
 
 The code change and S21 sweep benches are configured in
 `mk/records.toml`, which includes `signoff/step_pa.toml`, so they run
-only through these targets and never in `signoff run`. The power plots
-need the model bench's `model_sweep.dat`, so `make plots` stops at them
-until the real-number model is built.
+only through these targets and never in `signoff run`.
 
 The project needs the sign-off command `signoff`, ngspice 45, xschem,
 Yosys, Magic, Netgen, KLayout with its Python module, Icarus Verilog,
@@ -223,13 +247,15 @@ line of a sign-off run is its verdict, and only SIGNOFF PASS is signed off.
 SIGNOFF OPEN means that everything that failed stands in `signoff/pending`
 with its reason.
 
-## 6. Documents
+## 7. Documents
 
 | Document | Contents |
 |---|---|
+| `doc/datasheet.rst` | the datasheet: pins, modes, figures at every corner, curves, the model and its use |
 | `doc/design_review.rst` | review findings of the plan, their fixes and the runs that cover them |
 | `doc/design_notes.rst` | design failures met on the way, with cause and fix |
 | `doc/records/` | results of sweeps too long for CI, and the compression attempts |
 | `doc/driver_array_layout.png` | the drawn driver array |
 | `doc/s21_modes_tt.png` | S21 of every gain code from 1 to 4 GHz at tt |
+| `doc/power_sweep_tt.png`, `doc/power_sweep_ss_hot.png` | output power, gain, supply current and PAE against input power in the top mode, transistors and model |
 | `doc/wake_up.png` | driver and power stage currents after the enable edge at tt and ss_cold |
