@@ -2,9 +2,9 @@
 .. datasheet.rst    Datasheet of the step PA
 .. ---------------------------------------------------------------------------
 
-=====================================================
+======================================================
 Step PA: 2.44 GHz transmit amplifier with stepped gain
-=====================================================
+======================================================
 
 1. Description
 ==============
@@ -620,9 +620,12 @@ out the largest device voltage is 1.457 V at ff_hot and 1.387 V at ff_cold
 
 A code change from 011 to 100 toggles all three bits. With 1 ns of skew it
 reads 000 or 111 for that nanosecond. The bias follows the enable alone, so
-it stays up in both orders. The output still dips, because the segments that
-switch on need a few nanoseconds to bring up their own gate bias while the
-ones that switch off stop at once. The change was run at ss_cold in mode 3
+it stays up in both orders. The output still dips, because the segment that
+switches on must bring its own input gate bias up from ground while the
+ones that switch off stop at once. In a one-off run of the same deck at
+ss_cold that also saved the segment gates, segment 2's gate rose from 0.24 V
+to 0.92 V between 63 and 71 ns, 3 to 11 ns after the change, while segment
+0's fell below 0.07 V within 5 ns. The change was run at ss_cold in mode 3
 with -10 dBm available (``make record-code-change``,
 ``doc/records/code_change_ss_cold.txt``), with the figures below.
 

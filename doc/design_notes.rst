@@ -219,5 +219,5 @@ expansion, so the model bench stopped on a fit that missed by 1.61 dB rms
 (model bench at ss_hot on a patched copy). A stopped bench fails its row,
 but it does not move the model's figure, so the planted fault is the
 output choke's loss entered as 39.9 ohm instead of 3.99 ohm. It drops the
-model's 1-dB point at ss_hot from 11.50 dBm to 4.23 dBm (model bench on a
-patched copy, first fit).
+model's 1-dB point at ss_hot from 11.50 dBm to 3.82 dBm (the fault's run in
+``signoff run signoff/step_pa.toml``).
