@@ -107,6 +107,16 @@ signoff: views layout
 # Records
 # ============================================================================
 
+# One signoff sim run of BENCH at CORNER with mismatch off, in folder OUT,
+# with its log and exit status kept beside it as OUT.log and OUT.status
+# (arguments CONFIG, BENCH, CORNER, OUT). A failed run does not stop the
+# recipe, so that its record can name the failure.
+define sim_run
+echo "== $(2) at $(3)"; \
+signoff sim $(1) $(2) --corner $(3) --samples 0 -j 1 --out $(4) > $(4).log 2>&1; \
+echo $$? > $(4).status
+endef
+
 # Transistor power sweep at ss_hot, too long for CI
 record-power-ss_hot: views layout
 	mkdir -p build/records doc/records
@@ -129,10 +139,7 @@ crossings: views layout
 # A bench's corners run in turn, and a failed run is left for the record
 $(CROSSING_BENCHES:%=crossings-%): crossings-%:
 	@for corner in $$(python3 scripts/crossings.py names mk/crossings.toml); do \
-		echo "== $* at $$corner"; \
-		signoff sim $(CROSSING_CONFIG) $* --corner $$corner --samples 0 -j 1 \
-			--out build/crossings/$*.$$corner > build/crossings/$*.$$corner.log 2>&1; \
-		echo $$? > build/crossings/$*.$$corner.status; \
+		$(call sim_run,$(CROSSING_CONFIG),$*,$$corner,build/crossings/$*.$$corner); \
 	done
 
 # Gain bench at ss_cold over 100 seeded mismatch samples. Exit status 1
@@ -196,10 +203,7 @@ record-model: views layout
 
 $(MODEL_CORNERS:%=record-model-%): record-model-%:
 	@for bench in model power; do \
-		echo "== $$bench at $*"; \
-		signoff sim $(CONFIG) $$bench --corner $* --samples 0 -j 1 \
-			--out build/record_model/$$bench.$* > build/record_model/$$bench.$*.log 2>&1; \
-		echo $$? > build/record_model/$$bench.$*.status; \
+		$(call sim_run,$(CONFIG),$$bench,$*,build/record_model/$$bench.$*); \
 	done
 
 # Datasheet plots. The two lanes hold one power run each. A failed run is
@@ -226,13 +230,7 @@ plots: views layout
 
 plot_run_dir = build/plots/$(1)_$(2)/spec/$(1)/$(2)
 
-# One signoff sim run of a plot, its exit status kept beside its log
-define plot_run
-echo "== $(2) at $(3)"; \
-signoff sim $(1) $(2) --corner $(3) --samples 0 -j 1 --out build/plots/$(2)_$(3) \
-	> build/plots/$(2)_$(3).log 2>&1; \
-echo $$? > build/plots/$(2)_$(3).status
-endef
+plot_run = $(call sim_run,$(1),$(2),$(3),build/plots/$(2)_$(3))
 
 plots-tt:
 	@$(call plot_run,$(CONFIG),power,tt)

@@ -24,14 +24,12 @@ import numpy as np
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, os.path.join(ROOT, "benches"))
 
-from measure import (CODES, R0, MeasureError, db20, fundamental,  # noqa: E402
-                     read_table, window_mean)
+from measure import (CODES, STANDBY_SPAN, WAKE_EDGE, MeasureError, db20,  # noqa: E402
+                     fundamental, read_table, window_mean)
 
 DECKS = ["whole", "driver", "power", "wake"]
 DRIVER_LEVELS = [-20, -15, -12, -9, -6, -3, 0]
 POWER_DRIVES = ["0.2", "0.8", "1.1", "1.4", "1.7", "2", "2.3", "2.6", "3.2", "4"]
-WAKE_EDGE = 100.5e-9
-STANDBY_SPAN = (60e-9, 95e-9)
 UNITS_OF_CODE = {0: 0, 1: 1, 2: 2, 3: 3, 4: 3, 5: 4, 6: 5, 7: 6}
 KIT_CELLS = "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
 
@@ -223,11 +221,6 @@ def run_ngspice(folder, name):
 # ============================================================================
 # Figures from the block simulations
 # ============================================================================
-
-def incident(level_dbm):
-    """Peak incident wave of an available power in 50 ohm."""
-    return math.sqrt(2.0 * R0 * 1e-3 * 10.0 ** (level_dbm / 10.0))
-
 
 def whole_s21(folder):
     s21 = {}
