@@ -1,4 +1,4 @@
-* gain.sp    S21 and S11 of the seven gain codes at 2.44 GHz
+* gain.sp    S21 and S11 of every gain code at 2.44 GHz
 .include ../spice/step_pa.spice
 .include ../build/netlist/gain_ctrl.spice
 .include fixture.spice
@@ -18,7 +18,7 @@ V2     rf_out 0 dc 0 ac 0 portnum 2 z0 50
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-foreach code 1 2 3 4 5 6 7
+foreach code 0 1 2 3 4 5 6 7
   alterparam code = $code
   reset
   sp lin 1 2.44e9 2.44e9

@@ -237,6 +237,10 @@ def measure_gain(folder):
     figures = gain_figures(s21_db, s11_db)
     for code in CODES:
         figures["s21_code%d_db" % code] = s21_db[code]
+
+    # Code 000 mutes the output while the bias stays up
+    table = read_table(os.path.join(folder, "gain_code0.dat"), ["s21r", "s21i"])
+    figures["s21_mute_db"] = float(db20(complex(table["s21r"][0], table["s21i"][0])))
     return figures
 
 

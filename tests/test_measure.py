@@ -342,8 +342,8 @@ class FileTest(unittest.TestCase):
         return status, out.getvalue(), err.getvalue()
 
     def write_gain(self):
-        for code in measure.CODES:
-            gain = 10 ** ((4 + 2 * code) / 20)
+        for code in [0] + list(measure.CODES):
+            gain = 10 ** ((4 + 2 * code) / 20) if code else 10 ** (-55 / 20)
             write_table(self.work.name, "gain_code%d.dat" % code,
                         {"frequency": [F0], "s21r": [gain], "s21i": [0.0],
                          "s11r": [0.1], "s11i": [0.0]})
@@ -356,6 +356,15 @@ class FileTest(unittest.TestCase):
         self.assertIn("span_db = 12\n", out)
         # codes 3 and 4 are equal, so the least step is mode 2 to mode 3
         self.assertIn("min_step_db = 2\n", out)
+        self.assertIn("s21_mute_db = -55\n", out)
+
+    def test_gain_without_mute_code_fails(self):
+        self.write_gain()
+        os.remove(os.path.join(self.work.name, "gain_code0.dat"))
+        status, out, err = self.run_main("gain")
+        self.assertEqual(status, 1)
+        self.assertEqual(out, "")
+        self.assertIn("gain_code0.dat", err)
 
     def test_missing_file_fails(self):
         self.write_gain()
