@@ -285,24 +285,58 @@ def measure_stability(folder):
 
 WAKE_EDGE = 100.5e-9
 STANDBY_SPAN = (60e-9, 95e-9)
+PIN_CURRENTS = ["idd", "idrv", "ipa", "iref", "ienable", "igain0", "igain1", "igain2",
+                "irf_in", "irf_out"]
+STANDBY_CODES = (7, 0)
+
+
+def standby_current(table):
+    """Mean over the standby window of the current of every pin.
+
+    Each pin counts by its magnitude, so a pin that returns current cannot
+    cancel one that draws it.
+    """
+    time = table["scale"]
+    mask = (time >= STANDBY_SPAN[0]) & (time <= STANDBY_SPAN[1])
+    if np.count_nonzero(mask) < 2:
+        raise MeasureError("no samples in the standby window")
+    return sum(abs(float(np.mean(table[pin][mask]))) for pin in PIN_CURRENTS)
 
 
 def measure_wake(folder):
     figures = {}
-    standby = []
+    tables = {}
+    for code in (7, 1, 0):
+        tables[code] = read_table(os.path.join(folder, "wake_code%d.dat" % code), PIN_CURRENTS)
+
     for code, mode in ((7, "top"), (1, "bottom")):
-        table = read_table(os.path.join(folder, "wake_code%d.dat" % code),
-                           ["idd", "idrv", "ipa", "iref"])
-        time = table["scale"]
-        figures["settle_drv_%s_ns" % mode] = 1e9 * settle_time(time, table["idrv"], WAKE_EDGE)
-        figures["settle_ps_%s_ns" % mode] = 1e9 * settle_time(time, table["ipa"], WAKE_EDGE)
-        mask = (time >= STANDBY_SPAN[0]) & (time <= STANDBY_SPAN[1])
-        if np.count_nonzero(mask) < 2:
-            raise MeasureError("no samples in the standby window")
-        total = table["idd"] + table["idrv"] + table["ipa"] + table["iref"]
-        standby.append(float(np.mean(total[mask])))
+        time = tables[code]["scale"]
+        figures["settle_drv_%s_ns" % mode] = 1e9 * settle_time(time, tables[code]["idrv"], WAKE_EDGE)
+        figures["settle_ps_%s_ns" % mode] = 1e9 * settle_time(time, tables[code]["ipa"], WAKE_EDGE)
     figures["settle_ns"] = max(figures.values())
-    figures["standby_ua"] = 1e6 * max(standby)
+
+    # Standby with the gain code held through sleep
+    for code in STANDBY_CODES:
+        figures["standby_code%d_ua" % code] = 1e6 * standby_current(tables[code])
+    figures["standby_ua"] = max(figures["standby_code%d_ua" % code] for code in STANDBY_CODES)
+    return figures
+
+
+FLOAT_RUNS = {"low": 0, "high": 1, "open": 2}
+
+
+def measure_standby_float(folder):
+    """Standby over every pin with the gain pins low, high and open."""
+    figures = {}
+    for run, index in FLOAT_RUNS.items():
+        table = read_table(os.path.join(folder, "standby_run%d.dat" % index),
+                           PIN_CURRENTS + ["vgain0"])
+        figures["standby_%s_ua" % run] = 1e6 * standby_current(table)
+        if run == "open":
+            time = table["scale"]
+            mask = (time >= STANDBY_SPAN[0]) & (time <= STANDBY_SPAN[1])
+            figures["open_pin_v"] = float(np.mean(table["vgain0"][mask]))
+    figures["open_extra_ua"] = figures["standby_open_ua"] - figures["standby_low_ua"]
     return figures
 
 
@@ -498,7 +532,7 @@ def measure_code_change(folder):
 def main(argv=None):
     parser = argparse.ArgumentParser(description="Figures of a step PA bench")
     parser.add_argument("bench", choices=["gain", "stability", "wake", "drive", "power",
-                                          "code_change", "s21_sweep"])
+                                          "code_change", "s21_sweep", "standby_float"])
     parser.add_argument("--dir", default=os.environ.get("SIGNOFF_DIR"))
     parser.add_argument("--vdd", type=float, default=None)
     args = parser.parse_args(argv)
@@ -516,7 +550,8 @@ def main(argv=None):
             figures = {"gain": measure_gain, "stability": measure_stability,
                        "wake": measure_wake, "drive": measure_drive,
                        "code_change": measure_code_change,
-                       "s21_sweep": measure_s21_sweep}[args.bench](args.dir)
+                       "s21_sweep": measure_s21_sweep,
+                       "standby_float": measure_standby_float}[args.bench](args.dir)
     except (MeasureError, ValueError) as error:
         print("measure.py %s: %s" % (args.bench, error), file=sys.stderr)
         return 1

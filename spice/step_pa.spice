@@ -15,12 +15,11 @@ Xis    d p vdd_drv vb_ps vss interstage_match
 Xps    p en out vss power_stage
 Xout   out rf_out vdd_pa vss output_match
 
-* Pin pull-downs
-* Long and narrow, so a pin driven high costs only a few microamps from
-* its driver, and a floating enable reads as sleep.
+* Enable pull-down
+* Long and narrow, so a driven enable costs only a few microamps and a
+* floating one reads as sleep. The gain pins have none, because a gain code
+* held through sleep would draw through it, and the decoder gates the code
+* with the enable.
 XMpd0  enable vdd vss vss sky130_fd_pr__nfet_01v8 L=8 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMpd1  gain0  vdd vss vss sky130_fd_pr__nfet_01v8 L=8 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMpd2  gain1  vdd vss vss sky130_fd_pr__nfet_01v8 L=8 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMpd3  gain2  vdd vss vss sky130_fd_pr__nfet_01v8 L=8 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 .ends step_pa

@@ -392,20 +392,87 @@ class FileTest(unittest.TestCase):
         self.assertEqual(status, 1)
         self.assertIn("column s11r missing", err)
 
-    def test_wake_bench(self):
+    def write_wake(self, standby=None):
+        """Wake records of codes 7, 1 and 0 with 20 nA into iref while asleep,
+        and any extra pin currents of standby[code] over the whole record."""
         time = np.linspace(0, 1.2e-6, 12001)
         edge = measure.WAKE_EDGE
-        for code, tau in ((7, 30e-9), (1, 20e-9)):
-            rise = np.where(time < edge, 0.0, 1 - np.exp(-(time - edge) / tau))
-            write_table(self.work.name, "wake_code%d.dat" % code,
-                        {"time": time, "idd": 1e-4 * rise + 1e-7, "idrv": 5e-3 * rise,
-                         "ipa": 8e-3 * rise, "iref": np.full_like(time, 2e-8)})
-        status, out, _ = self.run_main("wake")
-        self.assertEqual(status, 0)
-        figures = dict(line.split(" = ") for line in out.splitlines())
-        self.assertAlmostEqual(float(figures["settle_ns"]), 30 * math.log(20), delta=0.3)
-        self.assertAlmostEqual(float(figures["settle_drv_bottom_ns"]), 20 * math.log(20), delta=0.3)
-        self.assertAlmostEqual(float(figures["standby_ua"]), 0.12, places=6)
+        for code, tau in ((7, 30e-9), (1, 20e-9), (0, None)):
+            rise = np.where(time < edge, 0.0, 1 - np.exp(-(time - edge) / tau)) if tau else 0 * time
+            columns = {"time": time, "idd": 1e-4 * rise + 1e-7, "idrv": 5e-3 * rise,
+                       "ipa": 8e-3 * rise, "iref": np.full_like(time, 2e-8)}
+            for pin in measure.PIN_CURRENTS:
+                columns.setdefault(pin, np.zeros_like(time))
+            for pin, value in (standby or {}).get(code, {}).items():
+                columns[pin] = columns[pin] + value
+            write_table(self.work.name, "wake_code%d.dat" % code, columns)
+
+    def wake_figures(self, standby=None):
+        self.write_wake(standby)
+        status, out, err = self.run_main("wake")
+        self.assertEqual(status, 0, err)
+        return {name: float(value) for name, value in
+                (line.split(" = ") for line in out.splitlines())}
+
+    def test_wake_bench(self):
+        figures = self.wake_figures()
+        self.assertAlmostEqual(figures["settle_ns"], 30 * math.log(20), delta=0.3)
+        self.assertAlmostEqual(figures["settle_drv_bottom_ns"], 20 * math.log(20), delta=0.3)
+        self.assertAlmostEqual(figures["standby_ua"], 0.12, places=6)
+
+    def test_standby_counts_gain_pin(self):
+        # 3 uA into gain2 with code 111 held is seen on top of the 0.12 uA
+        figures = self.wake_figures({7: {"igain2": 3e-6}})
+        self.assertAlmostEqual(figures["standby_code7_ua"], 3.12, places=6)
+        self.assertAlmostEqual(figures["standby_ua"], 3.12, places=6)
+
+    def test_standby_counts_returned_current(self):
+        # a pin that returns 1 uA adds to the figure instead of cancelling
+        figures = self.wake_figures({7: {"ienable": -1e-6, "irf_out": 0.5e-6}})
+        self.assertAlmostEqual(figures["standby_code7_ua"], 1.62, places=6)
+
+    def test_standby_worst_code_either_order(self):
+        figures = self.wake_figures({0: {"igain0": 2e-6}, 7: {"igain1": 1e-6}})
+        self.assertAlmostEqual(figures["standby_ua"], 2.12, places=6)
+        figures = self.wake_figures({0: {"igain0": 1e-6}, 7: {"igain1": 2e-6}})
+        self.assertAlmostEqual(figures["standby_ua"], 2.12, places=6)
+
+    def test_standby_missing_pin_fails(self):
+        self.write_wake()
+        table = measure.read_table(os.path.join(self.work.name, "wake_code0.dat"),
+                                   ["idd", "idrv", "ipa", "iref"])
+        write_table(self.work.name, "wake_code0.dat",
+                    {"time": table["scale"], "idd": table["idd"], "idrv": table["idrv"],
+                     "ipa": table["ipa"], "iref": table["iref"]})
+        status, out, err = self.run_main("wake")
+        self.assertEqual(status, 1)
+        self.assertEqual(out, "")
+        self.assertIn("column ienable missing", err)
+
+    def write_float(self, extra):
+        time = np.linspace(0, 100e-9, 1001)
+        for index, current in enumerate((2e-7, 3e-7, 2e-7 + extra)):
+            columns = {pin: np.zeros_like(time) for pin in measure.PIN_CURRENTS}
+            columns["idd"] = np.full_like(time, current)
+            columns["vgain0"] = np.full_like(time, 0.9 * index / 2)
+            write_table(self.work.name, "standby_run%d.dat" % index, dict(time=time, **columns))
+
+    def test_standby_float(self):
+        self.write_float(5e-8)
+        status, out, err = self.run_main("standby_float")
+        self.assertEqual(status, 0, err)
+        figures = {name: float(value) for name, value in
+                   (line.split(" = ") for line in out.splitlines())}
+        self.assertAlmostEqual(figures["standby_high_ua"], 0.3, places=6)
+        self.assertAlmostEqual(figures["open_extra_ua"], 0.05, places=6)
+        self.assertAlmostEqual(figures["open_pin_v"], 0.9, places=6)
+
+    def test_standby_float_missing_run_fails(self):
+        self.write_float(0.0)
+        os.remove(os.path.join(self.work.name, "standby_run2.dat"))
+        status, out, _ = self.run_main("standby_float")
+        self.assertEqual(status, 1)
+        self.assertEqual(out, "")
 
     def write_sweep(self, span=(1e9, 4e9)):
         frequency = np.linspace(span[0], span[1], 301)
