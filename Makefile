@@ -21,7 +21,7 @@ PLOT_LANES       = plots-tt plots-ss
 
 .PHONY: all views layout layout-png typical test check signoff record-power-ss_hot \
 	record-stability-extracted crossings $(CROSSING_BENCHES:%=crossings-%) mismatch-ss_cold \
-	record-standby-float record-code-change record-model $(MODEL_CORNERS:%=record-model-%) plots $(PLOT_LANES) clean
+	record-standby-float record-rc record-rc-c record-rc-rc record-code-change record-model $(MODEL_CORNERS:%=record-model-%) plots $(PLOT_LANES) clean
 .DELETE_ON_ERROR:
 
 all: views layout typical
@@ -175,6 +175,25 @@ record-standby-float: views layout
 	  if [ $$(cat build/standby_float.status) -ne 0 ]; then sed 's/^/# /' build/standby_float.log; fi; \
 	} > doc/records/standby_float.txt
 	test $$(grep -c ' = ' doc/records/standby_float.txt) -eq 5
+
+# Drawn blocks extracted with wire resistance against capacitance only, at
+# the runs that scripts/rc_record.py lists. The two lanes run side by side.
+# A failed run is left for the record, which names it and fails the target.
+record-rc: views layout
+	rm -rf build/rc
+	mkdir -p build/rc/c build/rc/rc doc/records
+	@for config in $(SIGNOFF_CONFIGS); do \
+		python3 scripts/rc_record.py config $$config build/rc/$$(basename $$config) || exit 1; \
+	done
+	$(MAKE) --no-print-directory -j2 record-rc-c record-rc-rc
+	python3 scripts/rc_record.py record --runs build/rc --out doc/records/rc_extraction.txt
+
+record-rc-c record-rc-rc: record-rc-%:
+	@for run in $$(python3 scripts/rc_record.py runs); do \
+		config=$${run%%:*}; rest=$${run#*:}; bench=$${rest%%:*}; corner=$${rest#*:}; \
+		if [ $* = c ]; then file=signoff/$$config.toml; else file=build/rc/$$config.toml; fi; \
+		$(call sim_run,$$file,$$bench,$$corner,build/rc/$*/$$bench.$$corner); \
+	done
 
 # Code change 011 -> 100 at ss_cold with the carrier on, both skew orders.
 # The record is written whatever the run gave, and a failed run then fails

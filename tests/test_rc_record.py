@@ -1,0 +1,139 @@
+# ----------------------------------------------------------------------------
+# test_rc_record.py    Unit tests of the resistance extraction record
+# ----------------------------------------------------------------------------
+
+import os
+import sys
+import tempfile
+import tomllib
+import unittest
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+sys.path.insert(0, os.path.join(ROOT, "scripts"))
+
+import rc_record  # noqa: E402
+from crossings import CrossingError  # noqa: E402
+
+CASES = os.path.join(ROOT, "tests", "cases", "rc_record")
+
+# Capacitance-only figures of every run, and the resistance ones as offsets
+C_FIGURES = {
+    ("array", "tt"): {"gain_db": 12.7},
+    ("array", "ss_hot"): {"gain_db": 11.2},
+    ("array", "ff_cold"): {"gain_db": 14.3},
+    ("gain", "tt"): {"s21_top_db": 22.4, "s21_mute_db": -55.0, "span_db": 15.3},
+    ("gain", "ss_lowrc_hot"): {"s21_top_db": 17.0, "s21_mute_db": -52.0, "span_db": 15.4},
+    ("power", "tt"): {"p1db_dbm": 12.9, "s21_db": 22.4, "idd_ma": 25.1},
+}
+
+
+def write_runs(folder, offsets=None, skip=()):
+    for extraction in rc_record.EXTRACTIONS:
+        os.makedirs(os.path.join(folder, extraction), exist_ok=True)
+        for (bench, corner), figures in C_FIGURES.items():
+            if (extraction, bench, corner) in skip:
+                continue
+            if extraction == "rc":
+                figures = {name: value + (offsets or {}).get((bench, corner, name), 0.0)
+                           for name, value in figures.items()}
+            base = os.path.join(folder, extraction, "%s.%s" % (bench, corner))
+            text = ", ".join("%s=%.4f" % item for item in figures.items())
+            with open(base + ".log", "w") as handle:
+                handle.write("%s %s: %s\n" % (bench, corner, text))
+            with open(base + ".status", "w") as handle:
+                handle.write("0\n")
+
+
+def result_of(text, bench, corner, name):
+    for line in text.splitlines():
+        if line.split()[:3] == [bench, corner, name]:
+            return line.split()
+    raise AssertionError("no row for %s %s %s" % (bench, corner, name))
+
+
+class ConfigTest(unittest.TestCase):
+
+    def test_models_cell_with_layout_is_changed(self):
+        text = rc_record.rc_config_text(
+            '[[cell]]\nname = "a"\nlayout = "a.mag"\nparasitics = "c"\n\n'
+            '[[cell]]\nname = "b"\nschematic = "b.spice"\n\n[spice]\ninit = []\n', "models")
+        data = tomllib.loads(text)
+        self.assertEqual(data["cell"][0]["parasitics"], "rc")
+        self.assertNotIn("parasitics", data["cell"][1])
+        self.assertEqual(data["spice"], {"init": []})
+
+    def test_analog_cell_gets_the_key(self):
+        text = rc_record.rc_config_text('[[cell]]\nname = "a"\nports = "x y"\n', "analog")
+        self.assertEqual(tomllib.loads(text)["cell"], [{"name": "a", "parasitics": "rc", "ports": "x y"}])
+
+    def test_no_drawn_cell_fails(self):
+        with self.assertRaises(CrossingError):
+            rc_record.rc_config_text('[[cell]]\nname = "b"\nschematic = "b.spice"\n', "models")
+
+    def test_kind_from_include(self):
+        with tempfile.TemporaryDirectory() as work:
+            limits = os.path.join(work, "limits.toml")
+            with open(limits, "w") as handle:
+                handle.write('kind = "analog"\n')
+            source = os.path.join(work, "block.toml")
+            with open(source, "w") as handle:
+                handle.write('include = "%s"\n\n[[cell]]\nname = "a"\n' % limits)
+            target = os.path.join(work, "copy.toml")
+            rc_record.write_config(source, target)
+            with open(target, "rb") as handle:
+                self.assertEqual(tomllib.load(handle)["cell"][0]["parasitics"], "rc")
+
+    def test_garbled_config_fails(self):
+        with tempfile.TemporaryDirectory() as work:
+            with self.assertRaises(CrossingError):
+                rc_record.write_config(os.path.join(CASES, "garbled.toml"),
+                                       os.path.join(work, "copy.toml"))
+
+
+class RecordTest(unittest.TestCase):
+
+    def setUp(self):
+        self.work = tempfile.TemporaryDirectory()
+
+    def tearDown(self):
+        self.work.cleanup()
+
+    def test_differences_within(self):
+        write_runs(self.work.name, {("array", "tt", "gain_db"): -0.25})
+        text, failures = rc_record.record_text(self.work.name)
+        self.assertEqual(failures, [])
+        self.assertEqual(result_of(text, "array", "tt", "gain_db")[3:], ["12.70", "12.45", "-0.25", "0.3", "within"])
+        self.assertIn("every difference is within", text)
+
+    def test_a_loss_and_a_gain_both_miss(self):
+        for offset in (-6.0, +0.6):
+            write_runs(self.work.name, {("gain", "tt", "s21_top_db"): offset})
+            text, _ = rc_record.record_text(self.work.name)
+            self.assertEqual(result_of(text, "gain", "tt", "s21_top_db")[-1], "MISS")
+            self.assertIn("gain s21_top_db at tt: MISS, %+.2f dB" % offset, text)
+
+    def test_array_allowance_is_tighter(self):
+        write_runs(self.work.name, {("array", "ss_hot", "gain_db"): -0.4,
+                                    ("power", "tt", "p1db_dbm"): -0.4})
+        text, _ = rc_record.record_text(self.work.name)
+        self.assertEqual(result_of(text, "array", "ss_hot", "gain_db")[-1], "MISS")
+        self.assertEqual(result_of(text, "power", "tt", "p1db_dbm")[-1], "within")
+
+    def test_missing_run_fails(self):
+        write_runs(self.work.name, skip=[("rc", "power", "tt")])
+        text, failures = rc_record.record_text(self.work.name)
+        self.assertEqual(len(failures), 1)
+        self.assertIn("power at tt, rc extraction: FAILED", failures[0])
+        self.assertEqual(result_of(text, "power", "tt", "p1db_dbm")[-1], "FAILED")
+
+    def test_missing_figure_fails(self):
+        write_runs(self.work.name)
+        with open(os.path.join(self.work.name, "c", "gain.tt.log"), "w") as handle:
+            handle.write("gain tt: s21_top_db=22.4\n")
+        _, failures = rc_record.record_text(self.work.name)
+        self.assertEqual(len(failures), 1)
+        self.assertIn("no figure", failures[0])
+
+
+if __name__ == "__main__":
+    unittest.main()
