@@ -221,3 +221,20 @@ but it does not move the model's figure, so the planted fault is the
 output choke's loss entered as 39.9 ohm instead of 3.99 ohm. It drops the
 model's 1-dB point at ss_hot from 11.50 dBm to 3.82 dBm (the fault's run in
 ``signoff run signoff/step_pa.toml``).
+
+16. Standby through the gain pins' pull-downs
+=============================================
+
+Each gain pin had an always-on pull-down (nfet, L = 8 um, W = 0.42 um,
+gate at vdd), and the wake bench summed only vdd, vdd_drv, vdd_pa and iref.
+A radio that keeps its gain code while the amplifier sleeps drove current
+into those pull-downs, which the standby figure never saw. With every pin
+counted and code 111 held through sleep the old top level draws 25.6 uA at
+ff_hot against the 2 uA row (wake bench at ff_hot, run on a copy with the
+pull-downs restored). The gain pins now have no pull-down, because the
+decoder gates every gain bit with the enable, and the enable keeps its own.
+The wake bench counts the current of every pin (supplies, reference,
+enable, gain and RF pins, each by its magnitude) with codes 111 and 000
+held, and gives 0.298 uA at ff_hot. With the gain pins left open at mid
+supply the figure rises by 0.04 nA (``make record-standby-float``,
+``doc/records/standby_float.txt``).
