@@ -121,10 +121,12 @@ voltage, 1.62 to 1.98 V.
      - high to operate, low to sleep, weak pull-down
    * - gain0, gain1, gain2
      - input
-     - gain code weighing 1, 2 and 3 units, weak pull-downs
+     - gain code weighing 1, 2 and 3 units
 
 A floating enable reads as sleep. With the enable low, every device gate and
-the reference are pulled off whatever the gain pins hold.
+the reference are pulled off whatever the gain pins hold. The gain pins have
+no pull-down, so a code held through sleep draws only leakage, and a gain
+pin must not be left open while the amplifier is enabled.
 
 4. Modes
 ========

@@ -167,6 +167,6 @@ drive bench.
 3. Suspected and not shown
 ==========================
 
-A floating enable at power-up had no defined level. The enable and gain
-pins now have weak long-channel pull-downs, so a floating enable reads as
-sleep. No row covers it.
+A floating enable at power-up had no defined level. The enable has a weak
+long-channel pull-down, so a floating enable reads as sleep. The gain pins
+first had pull-downs too, which R13 removed. No row covers a floating pin.

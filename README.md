@@ -36,7 +36,7 @@ The signal path and its controls are shown below.
 | interstage_match | `xschem/interstage_match.sch` | load coil, damping resistor, 6.4 pF coupling MIM capacitor, 2 kohm gate feed from vb_ps with a 2 pF decoupling capacitor | no, coil off core |
 | power_stage | `xschem/power_stage.sch` | 960 um common-source device (2 x 480 um) under a 1920 um cascode (4 x 480 um), stack gate resistor and 1.8 pF capacitor | no |
 | output_match | `xschem/output_match.sch` | choke, series MIM capacitor and shunt coil, an L section from 50 ohm to 27.7 ohm at the drain | no, coils off core |
-| step_pa | `spice/step_pa.spice` | top level, with weak pull-downs on the logic pins | no |
+| step_pa | `spice/step_pa.spice` | top level, with a weak pull-down on the enable | no |
 
 Only driver_array is drawn. It is laid out by one Magic script, and its
 extracted netlist (capacitance only) replaces its schematic in every
@@ -58,7 +58,7 @@ The pins of `step_pa` are listed below. Every supply is at the corner's vdd.
 | vss | ground | substrate and every block |
 | iref | input | 20 uA reference current, sourced into the pin |
 | enable | input | high to operate, low to sleep (weak pull-down) |
-| gain0, gain1, gain2 | input | gain code, weighing 1, 2 and 3 units (weak pull-downs) |
+| gain0, gain1, gain2 | input | gain code, weighing 1, 2 and 3 units |
 
 The gain code selects the mode as follows. Code 000 mutes the output while
 the bias and the power stage stay up.
