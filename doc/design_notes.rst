@@ -221,3 +221,77 @@ but it does not move the model's figure, so the planted fault is the
 output choke's loss entered as 39.9 ohm instead of 3.99 ohm. It drops the
 model's 1-dB point at ss_hot from 11.50 dBm to 3.82 dBm (the fault's run in
 ``signoff run signoff/step_pa.toml``).
+
+16. Code 000 leaking through the drawn array
+============================================
+
+With the first drawn array the amplifier's S21 in code 000 was -27.9 dB at
+tt, against about -64 dB on the schematic (gain bench). The drain bus d
+ran along the row over the x strips and across every input gate spine.
+Moving d above the row only reached -31.0 dB, because the leak sat mostly
+in the devices. Code 000 leaves the input gates driven through their
+coupling capacitors, and x follows them at about -17 dB through the off
+input devices. The generator contacts every strip over its full length, so
+each cascode finger's x and d contacts face each other across its gate.
+The leak was traced on the array alone, with the array bench's segments
+switched off and the capacitances between one pair of nets removed from
+the extracted netlist at a time. Removing the 8.6 fF left between x and d
+took the array's own isolation from -45 dB to -55 dB. Smaller paths were
+each gate spine running beside the next slot's cascode gate spine (8.4 fF
+of the 12.3 fF from gk to cgk), the input's top gate bar under the d bus,
+the cascode gate spines crossing the g trunks and the lead to each cascode
+gate capacitor running under the coupling capacitor.
+
+The cascode of each slot is now drawn by the script, with its x strips
+contacted at their lower end and its d strips at their upper end, and the
+input has all its gate heads at the bottom. d leaves each cascode straight
+up to a bus at 4 um above the row, and x leaves below it. Odd slots are
+mirrored so that neighbouring spines pair g with g and cg with cg, the
+cascode gate trunks run on metal3 over a vss plane that the input gate
+spines pass under, and each cascode gate capacitor is reached on metal5 at
+mid height. The extraction now has 1.35 fF from x to d and 0.03 fF from
+the input gates to d, and 2.1 fF from gk to cgk. S21 in code 000 is -50.1
+dB at tt and between -48.3 dB (ff_cold) and -54.0 dB (ss_lowrc_hot) at the
+six corners, and the top mode gains 0.10 to 0.15 dB (gain bench at each
+corner). The array's own gain at tt went from 12.71 dB to 12.83 dB.
+
+17. Ground return of the drawn array
+====================================
+
+The array's sources returned through a 0.3 um metal2 bus and a single via
+stack to a port at the left edge, about 43 ohm. A copy of
+``signoff/driver_array.toml`` with ``parasitics = "rc"`` gave an array gain
+of 6.68 dB at tt against 12.71 dB from the capacitance extraction. The
+sources now rise through via arrays at every slot into a metal4 strap over
+the row, with the vss port at its centre (its sizing is beside the strap
+in ``layout/driver_array.tcl``). The same copy now gives 11.20 dB at tt
+against 12.83 dB, 9.71 dB against 11.28 dB at ss_hot and 12.73 dB against
+14.45 dB at ff_cold.
+
+The remaining 1.6 dB is mostly not in the wiring. Magic's resistance
+extraction gives each diffusion contact 185 ohm (n) or 585 ohm (p) per cut
+(``sky130A.tech``), which the capacitance extraction and the device models
+leave out. At the operating point at tt each input finger's source
+diffusion sits 7.7 to 9.1 mV above the port, of which at most 0.8 mV is in
+the strap and its vias. Setting one net's resistors to 1 mohm in the
+extracted netlist raises the gain by 0.87 dB for vss, 0.32 dB for x, 0.30
+dB for the bias switch nodes and less than 0.1 dB for any other net. The
+periphery's vdd rail, 0.3 um of metal1, dropped 10 mV to the far mirror.
+It is now 1.1 um of metal1 under 1.1 um of metal2, which drops 1.5 mV and
+added 0.09 dB to the gain with resistance extracted.
+
+18. Replicas and dummies of the drawn array
+===========================================
+
+Each segment's replica was a two-finger device in its periphery, 62 to
+69 um from the row, and the end dummies sat closer to the row than the
+slot pitch. Each replica is now two single fingers of the input's geometry,
+one in a replica slot at each end of the row, and a dummy slot drawn like
+a unit slot follows at the same pitch. The replica fingers take their
+current along a bk trunk under the row. With resistance extracted the
+feed resistors' ends sit 2.5 to 4 mV above the replica gates at tt, which
+the units' current follows. The slot devices were first named ``xc<i>``,
+which clashed with the capacitors ``xc10`` and ``xc11``, and the generator
+dropped the cascodes of slots 10 and 11 without an error. LVS found them
+missing. The slot devices are now drawn by the script and have no
+instance names.
