@@ -118,4 +118,9 @@ N 1360 170 1360 140 {lab=vpark}
 N 1360 140 1140 140 {lab=vpark}
 C {devices/gnd.sym} 1360 230 0 0 {name=l20 lab=vss global=false}
 T {sleep pull-down} 1300 260 0 0 0.2 0.2 {layer=8}
-N 1140 0 1460 0 {lab=vpark}
+N 1140 0 1300 0 {lab=vpark}
+N 1300 0 1460 0 {lab=vpark}
+C {devices/capa.sym} 1300 30 0 0 {name=Cw4 value=20f m=1}
+C {devices/gnd.sym} 1300 60 0 0 {name=l30 lab=vss global=false}
+T {wire load estimate,
+runs to the driver array} 1260 80 0 0 0.2 0.2 {layer=8}

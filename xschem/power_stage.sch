@@ -53,8 +53,8 @@ N 1020 -190 1020 -240 {lab=out}
 N 1020 -130 1020 -60 {lab=mid}
 C {devices/lab_pin.sym} 940 -160 0 0 {name=l8 sig_type=std_logic lab=sg}
 N 940 -160 980 -160 {lab=sg}
-T {top, 4 x 480 um, twice the bottom
-so the mid node barely swings} 420 -330 0 0 0.2 0.2 {layer=8}
+T {top, 4 x 480 um, twice the bottom,
+mid node follows half the drain swing} 420 -330 0 0 0.2 0.2 {layer=8}
 C {devices/capa.sym} 1140 -210 0 0 {name=Cw2 value=60f m=1}
 C {devices/gnd.sym} 1140 -180 0 0 {name=l9 lab=vss global=false}
 T {wire load estimate} 1110 -140 0 0 0.2 0.2 {layer=8}
