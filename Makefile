@@ -183,9 +183,10 @@ record-code-change: views layout
 	test $$status -eq 0
 	test $$(grep -cE '^via(000|111)_' doc/records/code_change_ss_cold.txt) -eq 18
 
-# Model and power bench at every corner of the configuration, three corners
-# at a time. A failed run is left for the record, which names it and then
-# fails the target. Each corner's fitted parameters are kept in model/params.
+# Model bench at every corner of the configuration, three corners at a time.
+# It runs the transistor power sweep itself. A failed run is left for the
+# record, which names it and then fails the target. Each corner's fitted
+# parameters are kept in model/params.
 record-model: views layout
 	rm -rf build/record_model
 	mkdir -p build/record_model doc/records
@@ -202,9 +203,7 @@ record-model: views layout
 		--out doc/records/model_vs_transistors.txt $(MODEL_CORNERS)
 
 $(MODEL_CORNERS:%=record-model-%): record-model-%:
-	@for bench in model power; do \
-		$(call sim_run,$(CONFIG),$$bench,$*,build/record_model/$$bench.$*); \
-	done
+	@$(call sim_run,$(CONFIG),model,$*,build/record_model/model.$*)
 
 # Datasheet plots. The two lanes hold one power run each. A failed run is
 # left for its plot to find, and the power plots come last because they

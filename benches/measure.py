@@ -356,19 +356,16 @@ def pae_percent(pout_dbm, pin_w, idd_a, vdd):
             for out, pin, idd in zip(pout_dbm, pin_w, idd_a)]
 
 
-def power_figures(levels, pout_dbm, pin_w, idd_a, vdd, swing_v, s21_db=None):
-    """Supply current at 8 dBm, 1-dB point, driver swing there and peak PAE.
+def compression_point(levels, pout_dbm):
+    """Output 1-dB point of an input power sweep and its reference gain.
 
     The reference gain is the one at the first level, which must lie at
-    least 20 dB of drive below the 1-dB point. With s21_db, the small-signal
-    S21 of the same circuit, the reference's error against it is printed.
+    least 20 dB of drive below the 1-dB point.
     """
+    if len(levels) != len(pout_dbm) or len(levels) < 2:
+        raise MeasureError("a power sweep needs an output level for each of two or more inputs")
     gains = [out - level for out, level in zip(pout_dbm, levels)]
     small_signal = gains[0]
-
-    idd_8 = interpolate_at(pout_dbm, idd_a, 8.0)
-    if idd_8 is None:
-        raise MeasureError("the sweep does not span 8 dBm out")
 
     p1db = None
     for index in range(1, len(gains)):
@@ -385,6 +382,19 @@ def power_figures(levels, pout_dbm, pin_w, idd_a, vdd, swing_v, s21_db=None):
     if levels[0] > drive_p1db - REFERENCE_BACKOFF_DB:
         raise MeasureError("reference drive %g dBm is less than %g dB below the 1-dB point"
                            % (levels[0], REFERENCE_BACKOFF_DB))
+    return p1db, small_signal
+
+
+def power_figures(levels, pout_dbm, pin_w, idd_a, vdd, swing_v, s21_db=None):
+    """Supply current at 8 dBm, 1-dB point, driver swing there and peak PAE.
+
+    With s21_db, the small-signal S21 of the same circuit, the reference
+    gain's error against it is printed.
+    """
+    idd_8 = interpolate_at(pout_dbm, idd_a, 8.0)
+    if idd_8 is None:
+        raise MeasureError("the sweep does not span 8 dBm out")
+    p1db, small_signal = compression_point(levels, pout_dbm)
 
     pae = pae_percent(pout_dbm, pin_w, idd_a, vdd)
     figures = {

@@ -383,7 +383,9 @@ model rows.
 
 S11 is a stretch row of the specification and gates nothing. The model's
 1-dB point is judged at ss_hot only, where the specification states the
-compression row, and the model's S21 at every corner.
+compression row, and the model's S21 at every corner. The project's row
+``model_p1db_error`` holds the model's 1-dB point within 0.5 dB of the
+transistor power sweep's at every corner (section 5.4).
 
 5.3 Figures at one corner
 -------------------------
@@ -447,10 +449,11 @@ interstage load at tt, 11.19 dB at ss_hot and 14.30 dB at ff_cold.
 5.4 Model against transistors
 -----------------------------
 
-The model's 1-dB point is compared below with the power bench's at every
+The model's 1-dB point is compared below with the transistors' at every
 corner, from ``make record-model`` (``doc/records/model_vs_transistors.txt``).
 The model runs from its own fit at each corner, and the transistor figure
-from the whole circuit's input sweep.
+comes from the power bench's deck and measurement, run by the model bench
+at the same corner.
 
 .. list-table::
    :header-rows: 1
@@ -461,32 +464,34 @@ from the whole circuit's input sweep.
      - Transistors (dBm)
      - Model less transistors (dB)
    * - tt
-     - 13.01
+     - 12.89
      - 12.86
-     - +0.15
+     - +0.03
    * - ss_hot
+     - 11.42
      - 11.50
-     - 11.50
-     - +0.00
+     - -0.08
    * - ss_cold
-     - 13.30
+     - 13.13
      - 13.24
-     - +0.05
+     - -0.12
    * - ff_hot
-     - 13.30
+     - 13.23
      - 12.97
-     - +0.33
+     - +0.26
    * - ff_cold
-     - 12.07
+     - 11.26
      - 11.52
-     - +0.55
+     - -0.26
    * - ss_lowrc_hot
-     - 10.75
+     - 10.50
      - 10.63
-     - +0.12
+     - -0.12
 
-The model reads high at the fast corners, where the power stage compresses
-softly from low drive and a Rapp curve cannot follow it.
+The largest difference, 0.26 dB at the fast corners, comes from gain
+differences of 0.04 to 0.06 dB near the 1-dB point, where the fast corners
+compress slowly with drive. The transistor figure is read from input
+steps of 1 dB and the model's from steps of 0.01 dB.
 
 6. Typical curves
 =================
@@ -525,17 +530,22 @@ logic as the chip. The RF pins carry the carrier's envelope as a peak
 voltage in a 50 ohm system: ``rf_in`` is the incident wave and ``rf_out``
 the voltage across the load, so the model's S21 is ``rf_out / rf_in``.
 
-The output is a cascade of two Rapp curves, each of the form
-``y = g x / (1 + (g x / vsat)^(2p))^(1/(2p))``. The first is the driver
-with its input and interstage networks, from the incident wave to the power
-stage gate, with the gain ``G_DRV_Mn`` of mode n and the knee ``VSAT_DRV``
-and ``P_DRV``. The second is the power stage with its output network, from
-the gate to rf_out, with ``G_PS``, ``VSAT_PS`` and ``P_PS``. Code 000 and
-the enable low give a zero output.
+The output is a cascade of two stages. The first is the driver with its
+input and interstage networks, from the incident wave to the power stage
+gate, a Rapp curve ``y = g x / (1 + (g x / vsat)^(2p))^(1/(2p))`` with the
+gain ``G_DRV_Mn`` of mode n and the knee ``VSAT_DRV`` and ``P_DRV``. Code
+000 is mode 0, whose gain ``G_DRV_M0`` is the feedthrough of the switched-off
+array, so the muted output is small but not zero. The second stage is the
+power stage with its output network, from the gate to rf_out. Its gain is a
+table against the gate amplitude, ``PS_GAIN_k`` at ``PS_DRIVE_k`` for k = 1
+to ``PS_POINTS`` (15), with the small-signal gain ``G_PS`` at zero drive.
+The gain is interpolated linearly between points and held at the last
+point beyond the largest swept drive. The enable low gives a zero output.
 
 The supply currents are ``I_BIAS`` plus ``I_SEG`` for each segment that is
-on (vdd), ``I_DRV_Mn`` (vdd_drv), and ``I_PS_Q + K_PS1 a + K_PS2 a^2``
-(vdd_pa), where a is the output amplitude. With the enable low the model
+on (vdd), ``I_DRV_Mn`` (vdd_drv), and ``K_PS0 + K_PS1 a + K_PS2 a^2``
+(vdd_pa), where a is the output amplitude, held at ``OUT_PS_MAX`` beyond
+the largest output of the power stage's sweep. With the enable low the model
 draws ``I_STANDBY``. After the enable rises, each stage's current and gain
 follow ``1 - exp(-(t - T) / TAU)`` after a delay T, with ``T_DRV_NS`` and
 ``TAU_DRV_NS`` for the driver and ``T_PS_NS`` and ``TAU_PS_NS`` for the
@@ -546,7 +556,7 @@ power stage, updated on a 1 ns step until settled.
 
 The parameters come from the model bench of ``signoff/step_pa.toml``, which
 simulates the blocks at the run's corner through the corner's models and
-cells. Its simulations are listed below.
+cells. Its simulations are listed below in the order in which they run.
 
 .. list-table::
    :header-rows: 1
@@ -554,31 +564,76 @@ cells. Its simulations are listed below.
 
    * - Deck
      - What it gives
-   * - ``benches/model/driver.sp``
-     - Input network and driver array loaded by the interstage, power
-       stage and output network: the gain to the power stage gate of every
-       code (AC), the idle currents of every code, and a drive sweep from
-       -20 to 0 dBm in the top mode for the first Rapp curve.
+   * - ``benches/model/whole.sp``
+     - The whole circuit in every code: the idle currents of each supply
+       (operating point) and S21 for the comparison.
    * - ``benches/model/power.sp``
      - Power stage and output network, fed through the interstage from a
-       resistive source at the driver's drain: the gain from gate to
-       rf_out (AC) and a drive sweep through its knee for the second
-       curve and the current terms.
+       current source at the driver's drain: the idle current, the gain
+       from gate to rf_out and the input impedance at the gate (AC), and a
+       drive sweep of 15 points from a current source at the drain, to 9 dB
+       or more of compression, for the table and the current terms.
+   * - ``benches/model/driver.sp``
+     - Input network, driver array and interstage from a 50 ohm source,
+       loaded at the gate by a fixed resistor and capacitor in series equal
+       to the power stage's input impedance at 2.44 GHz from ``power.sp``:
+       the gain to the gate of every code (AC), and a drive sweep from -20
+       to 0 dBm in the top mode for the Rapp curve.
    * - ``benches/model/wake.sp``
      - The whole circuit after an enable edge, with no carrier: each
        stage's delay and time constant and the standby current.
-   * - ``benches/model/whole.sp``
-     - S21 of the whole circuit in every code, for the comparison.
+   * - ``benches/power.sp``
+     - The power bench's own deck, the whole circuit's input power sweep in
+       the top mode, measured by ``benches/measure.py`` as in the power
+       bench.
 
-``scripts/model_fit.py`` fits the two curves with the points weighted most
-near 1 dB of compression, writes the parameter file, and runs
-``benches/model/model_sweep.sv`` in Icarus. That bench prints the model's
-S21 in every code and its output 1-dB point from a 0.01 dB input sweep in
-the top mode. The bench prints ``ocp1db_dbm`` and ``s21_error_db``, the
-largest difference from the whole circuit's S21 over the codes. It stops
-with an error when a simulation fails, or when a fit lands on its search
-edge, never compresses by 0.5 dB or misses its points by more than 0.3 dB
-weighted rms.
+The model's S21 is thus a product of two block simulations, each with its
+own source and load, and it is compared with a third simulation of the
+whole circuit. ``scripts/model_fit.py`` fits the driver's curve with the
+points weighted most near 1 dB of compression, tabulates the power stage,
+fits the current terms through its idle point, writes the parameter file,
+and runs ``benches/model/model_sweep.sv`` in Icarus. That bench prints the
+model's S21 in every code and its output 1-dB point from a 0.01 dB input
+sweep in the top mode. The driver stays a Rapp curve because its sweep fits
+one within 0.05 dB rms at every corner, and a curve of fixed gate
+saturation also serves the lower modes, which have no sweep of their own.
+The power stage compresses softly from low drive at the fast corners,
+which one curve could not follow.
+
+The model bench prints the figures below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 70
+
+   * - Figure
+     - Meaning
+   * - ``ocp1db_dbm``
+     - model's output 1-dB point in the top mode
+   * - ``p1db_transistors_dbm``
+     - transistor power sweep's output 1-dB point at the same corner
+   * - ``p1db_error_db``
+     - difference of the two 1-dB points, either sign
+   * - ``s21_error_db``
+     - largest S21 difference from the whole circuit over codes 001 to 111
+   * - ``s21_top_db``, ``s21_mute_db``
+     - model's S21 in codes 111 and 000
+   * - ``s21_mute_error_db``
+     - S21 difference from the whole circuit in code 000
+   * - ``fit_driver_rms_db``
+     - weighted rms miss of the driver's Rapp curve
+   * - ``load_r_ohm``, ``load_c_pf``
+     - fixed load of the driver deck
+
+The bench stops with an error when a simulation fails, when the power
+stage's input impedance is not capacitive, when its sweep compresses by
+less than 3 dB or does not rise in drive, when the driver's fit lands on
+its search edge, never compresses by 0.5 dB or misses its points by more
+than 0.3 dB weighted rms, or when the model's 1-dB point drives the gate
+beyond the power stage's sweep. The logic bench holds the model's idle
+current of every code to ``I_BIAS`` and ``I_SEG`` (vdd), ``I_DRV_Mn``
+(vdd_drv) and ``I_PS_Q`` (vdd_pa, the whole circuit's operating point)
+within 5 %.
 
 7.3 Use in a chip simulation
 ----------------------------
@@ -603,7 +658,12 @@ The model follows the envelope of one carrier at 2.44 GHz. It has no
 frequency response, noise, phase, harmonics or memory, and a code change
 switches its gain at once. The driver's knee is fitted in the top mode and
 used in every mode, and the driver's current is taken as constant under
-drive.
+drive. The driver is fitted into a linear load, so the change of the power
+stage's input impedance under drive is left out, and the difference from
+the transistors' 1-dB point shows what that costs. Beyond the power stage's
+sweep the output keeps rising at the last tabulated gain, so the model is
+not valid past a gate amplitude of ``PS_DRIVE_15`` (1.6 to 2.1 V, by
+corner).
 
 8. Largest safe input power
 ===========================

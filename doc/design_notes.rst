@@ -221,3 +221,64 @@ but it does not move the model's figure, so the planted fault is the
 output choke's loss entered as 39.9 ohm instead of 3.99 ohm. It drops the
 model's 1-dB point at ss_hot from 11.50 dBm to 3.82 dBm (the fault's run in
 ``signoff run signoff/step_pa.toml``).
+
+16. Model supply current summed at one bit
+==========================================
+
+The model added the three segment states as comparison results inside a
+real product. Each comparison is one bit wide, and IEEE 1800 sizes their
+sum to one bit, so code 111 drew 0.35 mA from vdd against 0.80 mA on
+transistors (model bench at tt, whole circuit's operating point). The
+segments are now counted with ``$countones``, and the logic bench holds
+every code's idle current from vdd, vdd_drv and vdd_pa within 5 % of the
+fitted ones. With the old sum in place the bench fails codes 011, 101, 110
+and 111.
+
+17. Model S21 agreement by construction
+=======================================
+
+The driver's gain was read from the whole circuit at the power stage gate,
+and the power stage's from the gate to rf_out in the same run, so their
+product was the whole circuit's S21 and ``model_s21`` could not fail. The
+driver deck now holds the input network, the driver array and the
+interstage alone, driven from 50 ohm and loaded at the gate by a resistor
+and capacitor in series equal to the power stage's input impedance at
+2.44 GHz. That impedance comes from the power stage deck at the same
+corner (2.49 ohm and 1.52 pF at tt). The whole circuit is a third run, and
+its idle currents come from there. The driver into this fixed load reads
+the gate amplitude of the whole circuit within 0.03 dB up to -8 dBm in at
+ff_hot (one-off whole-circuit run of the power bench's deck with the gate
+saved, not kept in the project).
+
+18. Power stage curve and current beyond the data
+=================================================
+
+One Rapp curve for the power stage read the model's 1-dB point 0.55 dB
+above the transistors at ff_cold, where the stage compresses softly from
+low drive (note 14). The model also replaced the fitted constant of the
+stage's current by its idle current and carried the Rapp saturation and
+the current polynomial past the largest swept drive. The stage's gain is
+now a table of 15 points against the gate amplitude, interpolated
+linearly and held at its last point. The current polynomial is fitted
+through the idle point, keeps its constant, and is held at the largest
+swept output.
+
+19. Power stage deck driven from 200 ohm
+========================================
+
+With the table in place the model read 0.38 dB above the transistors at
+ff_hot (model bench). At the same gate amplitude the table gave 0.06 to
+0.07 dB more gain than the power stage in the whole circuit from -12 to
+-8 dBm in, because the 200 ohm source at the drain loaded the harmonics
+that a cascode driver leaves alone. A current source at the drain brings
+the difference to 0.01 to 0.02 dB, and the model's 1-dB point is now
+0.26 dB above the transistors at ff_hot and within 0.26 dB of them at every
+corner (``make record-model``, ``doc/records/model_vs_transistors.txt``).
+
+20. Mute gain lost at power-up in Icarus
+========================================
+
+The mode's gain was chosen in an ``always @*`` block on ``units``. With
+code 000 held from power-up, ``units`` never changed, the block never ran,
+and the feedthrough gain stayed at zero (logic bench). The gain and
+current of the mode are now functions called in the blocks that use them.

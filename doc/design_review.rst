@@ -39,10 +39,11 @@ the test or run that covers it.
        compression could pass while the circuit fails.
      - high
      - 50 ohm drain load, swing budget with every loss, model as a cascade
-       of two Rapp curves fitted to loaded blocks.
-     - ``compression`` row on the model at ss_hot (model bench, two Rapp
-       curves fitted at the run's corner), the model's 1-dB point beside
-       the power bench's at every corner (``make record-model``,
+       of the driver and the power stage, each fitted to its own block.
+     - ``compression`` row on the model at ss_hot (model bench, driver
+       curve and power stage table fitted at the run's corner), the
+       ``model_p1db_error`` row on the model's 1-dB point against the
+       transistor power sweep at every corner (``make record-model``,
        ``doc/records/model_vs_transistors.txt``), the ss_hot transistor
        sweep (``make record-power-ss_hot``), and the planted fault
        ``tests/faults/output_choke_loss.patch`` on the compression row.

@@ -3,7 +3,8 @@
 # model_fit.py    Block simulations and fit of the real-number model
 # ----------------------------------------------------------------------------
 """Simulates the blocks of the step PA at the run's corner, fits the model's
-parameters, runs the model in Icarus and prints its figures.
+parameters, runs the model in Icarus and the transistor power sweep, and
+prints its figures.
 
     python3 scripts/model_fit.py [--dir DIR]
 
@@ -24,14 +25,16 @@ import numpy as np
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, os.path.join(ROOT, "benches"))
 
-from measure import (CODES, STANDBY_SPAN, WAKE_EDGE, MeasureError, db20,  # noqa: E402
-                     fundamental, read_table, window_mean)
+from measure import (CODES, F0, POWER_LEVELS, STANDBY_SPAN, WAKE_EDGE,  # noqa: E402
+                     MeasureError, compression_point, db20, fundamental, power_sweep,
+                     read_table, window_mean)
 
-DECKS = ["whole", "driver", "power", "wake"]
 DRIVER_LEVELS = [-20, -15, -12, -9, -6, -3, 0]
-POWER_DRIVES = ["0.2", "0.8", "1.1", "1.4", "1.7", "2", "2.3", "2.6", "3.2", "4"]
+POWER_DRIVES = ["0.8m", "2m", "3m", "3.5m", "4m", "4.5m", "5m", "5.5m", "6m", "7m", "8m",
+                "10m", "13m", "17m", "24m"]
 UNITS_OF_CODE = {0: 0, 1: 1, 2: 2, 3: 3, 4: 3, 5: 4, 6: 5, 7: 6}
 KIT_CELLS = "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
+TRANSISTOR_SWEEP = "transistors"
 
 # Fits are judged in dB. A curve that misses its points by more than this
 # has the wrong shape, and a sweep that is never this compressed leaves the
@@ -118,11 +121,76 @@ def fit_rapp(x, y, gain):
 
 
 # ============================================================================
+# Power stage table and its load
+# ============================================================================
+
+# The model's table holds exactly this many swept points after the
+# small-signal point at zero drive.
+TABLE_POINTS = len(POWER_DRIVES)
+TABLE_MIN_COMPRESSION_DB = 3.0
+
+
+def power_table(drive, output, small_gain):
+    """Gate amplitudes and gains of the power stage's table, rising in drive.
+
+    The sweep must rise in drive and compress by at least 3 dB, so that the
+    model's 1-dB point lies inside the data and not in the flat hold.
+    """
+    drive = np.asarray(drive, dtype=float)
+    output = np.asarray(output, dtype=float)
+    if drive.ndim != 1 or drive.shape != output.shape or len(drive) != TABLE_POINTS:
+        raise FitError("the power stage table needs %d points" % TABLE_POINTS)
+    if not (np.all(np.isfinite(drive)) and np.all(np.isfinite(output))
+            and math.isfinite(small_gain)):
+        raise FitError("non-finite power stage point")
+    if np.any(drive <= 0) or np.any(output <= 0) or small_gain <= 0:
+        raise FitError("power stage amplitudes and gain must be positive")
+    if np.any(np.diff(drive) <= 0):
+        raise FitError("the power stage's gate amplitude does not rise with the drive")
+    gain = output / drive
+    compression = -20.0 * math.log10(gain[-1] / small_gain)
+    if compression < TABLE_MIN_COMPRESSION_DB:
+        raise FitError("the power stage sweep compresses only %.2f dB" % compression)
+    return [float(value) for value in drive], [float(value) for value in gain]
+
+
+def table_parameters(drive, gain):
+    parameters = {"PS_POINTS": float(len(drive))}
+    for index, (point, value) in enumerate(zip(drive, gain), start=1):
+        parameters["PS_DRIVE_%d" % index] = point
+        parameters["PS_GAIN_%d" % index] = value
+    return parameters
+
+
+def fixed_load(impedance, frequency=F0):
+    """Series resistance and capacitance equal to an impedance at one frequency.
+
+    A gate is capacitive, and the series capacitor keeps the load off the
+    gate's DC bias. An inductive or lossless input cannot be drawn this way
+    and fails.
+    """
+    impedance = complex(impedance)
+    if not (math.isfinite(impedance.real) and math.isfinite(impedance.imag)):
+        raise FitError("non-finite input impedance")
+    if impedance.real <= 0:
+        raise FitError("input impedance %.3g%+.3gj ohm has no positive real part"
+                       % (impedance.real, impedance.imag))
+    if impedance.imag >= 0:
+        raise FitError("input impedance %.3g%+.3gj ohm is not capacitive"
+                       % (impedance.real, impedance.imag))
+    return impedance.real, -1.0 / (2.0 * math.pi * frequency * impedance.imag)
+
+
+# ============================================================================
 # Supply current and wake-up
 # ============================================================================
 
 def fit_current(amplitude, current):
-    """Constant, linear and square terms of a current against amplitude."""
+    """Constant, linear and square terms of a current against amplitude.
+
+    The model holds the current at its value at the largest amplitude here,
+    so the polynomial is never used beyond the points it was fitted to.
+    """
     amplitude = np.asarray(amplitude, dtype=float)
     current = np.asarray(current, dtype=float)
     if amplitude.shape != current.shape or len(amplitude) < 3:
@@ -179,10 +247,10 @@ def wake_envelope(time, current, edge, final_span=100e-9):
 INCLUDE = re.compile(r"^\.include\s+(\S+)\s*$", re.IGNORECASE)
 
 
-def prepare_deck(deck, header, netlist, out_path, pdk_root):
+def prepare_deck(deck, header, netlist, out_path, pdk_root, parameters=None):
     """Run copy of a deck: the corner's header and cells after the title,
-    its own includes made absolute, and the kit's logic cells where the deck
-    reads the decoder."""
+    any parameters set by the fit, its own includes made absolute, and the
+    kit's logic cells where the deck reads the decoder."""
     with open(deck) as handle:
         lines = handle.read().splitlines()
     if not lines:
@@ -200,10 +268,18 @@ def prepare_deck(deck, header, netlist, out_path, pdk_root):
             line = ".include %s" % path
         body.append(line)
     head = [lines[0], ".include %s" % header, ".include %s" % netlist]
+    for name, value in (parameters or {}).items():
+        if not math.isfinite(value):
+            raise FitError("parameter %s of %s is not finite" % (name, deck))
+        head.append(".param %s=%.9g" % (name, value))
     if needs_cells:
         head.append(".include %s" % os.path.join(pdk_root, KIT_CELLS))
     with open(out_path, "w") as handle:
         handle.write("\n".join(head + body) + "\n")
+
+
+LOG_FAILURES = ("aborted", "timestep too small", "no such command", "undefined parameter",
+                "unable to open")
 
 
 def run_ngspice(folder, name):
@@ -214,8 +290,21 @@ def run_ngspice(folder, name):
     if result.returncode != 0:
         raise FitError("ngspice failed on %s.sp (exit %d)" % (name, result.returncode))
     for line in text.splitlines():
-        if line.lower().startswith("error") or "aborted" in line.lower():
+        lowered = line.strip().lower()
+        if lowered.startswith("error") or any(words in lowered for words in LOG_FAILURES):
             raise FitError("ngspice on %s.sp: %s" % (name, line.strip()))
+
+
+def simulate(deck, folder, parameters=None):
+    """Prepare and run one deck in folder through the corner's header and cells."""
+    header = os.environ.get("SIGNOFF_HEADER")
+    netlist = os.environ.get("SIGNOFF_NETLIST")
+    if not header or not netlist:
+        raise FitError("no corner header or netlist (SIGNOFF_HEADER, SIGNOFF_NETLIST)")
+    pdk_root = os.environ.get("PDK_ROOT", "/opt/pdk")
+    name = os.path.splitext(os.path.basename(deck))[0]
+    prepare_deck(deck, header, netlist, os.path.join(folder, name + ".sp"), pdk_root, parameters)
+    run_ngspice(folder, name)
 
 
 # ============================================================================
@@ -223,36 +312,68 @@ def run_ngspice(folder, name):
 # ============================================================================
 
 def whole_s21(folder):
+    """S21 in dB of the whole circuit in codes 000 to 111."""
     s21 = {}
-    for code in CODES:
+    for code in range(8):
         table = read_table(os.path.join(folder, "whole_code%d.dat" % code), ["s21r", "s21i"])
         s21[code] = float(db20(complex(table["s21r"][0], table["s21i"][0])))
     return s21
 
 
-def driver_parameters(folder):
-    """Gain to the power stage gate of every mode, its Rapp curve and the
-    quiescent currents, from the whole signal path in driver.sp."""
-    # Each segment that is on adds its replica's current to vdd
+def current_parameters(folder):
+    """Idle currents of the whole circuit in every code."""
     currents = {}
     for code in range(8):
-        currents[code] = read_table(os.path.join(folder, "driver_op_code%d.dat" % code),
+        currents[code] = read_table(os.path.join(folder, "whole_op_code%d.dat" % code),
                                     ["idd", "idrv", "ipa"])
+
+    # Each segment that is on adds its replica's current to vdd
     parameters = {"I_DRV_M%d" % UNITS_OF_CODE[code]: float(currents[code]["idrv"][0])
                   for code in range(8) if code != 4}
     parameters["I_BIAS"] = float(currents[0]["idd"][0])
     parameters["I_SEG"] = (float(currents[7]["idd"][0]) - parameters["I_BIAS"]) / 3.0
     parameters["I_PS_Q"] = float(currents[7]["ipa"][0])
+    return parameters
 
+
+def power_parameters(folder):
+    """Gain table, input impedance and current of the power stage with its
+    output network."""
+    table = read_table(os.path.join(folder, "power_ac.dat"),
+                       ["gate_r", "gate_i", "out_r", "out_i", "zin_r", "zin_i"])
+    gain = abs(complex(table["out_r"][0], table["out_i"][0])
+               / complex(table["gate_r"][0], table["gate_i"][0]))
+    impedance = complex(table["zin_r"][0], table["zin_i"][0])
+    idle = float(read_table(os.path.join(folder, "power_op.dat"), ["ipa"])["ipa"][0])
+
+    gate, output, current = [], [], []
+    for drive in POWER_DRIVES:
+        table = read_table(os.path.join(folder, "power_drive%s.dat" % drive),
+                           ["gate", "rf_out", "ipa"])
+        gate.append(fundamental(table["scale"], table["gate"]))
+        output.append(fundamental(table["scale"], table["rf_out"]))
+        current.append(window_mean(table["scale"], table["ipa"]))
+    drive_points, gain_points = power_table(gate, output, gain)
+
+    # The idle point anchors the current at zero output
+    constant, linear, square = fit_current([0.0] + output, [idle] + current)
+    parameters = {"G_PS": gain, "K_PS0": constant, "K_PS1": linear, "K_PS2": square,
+                  "OUT_PS_MAX": max(output)}
+    parameters.update(table_parameters(drive_points, gain_points))
+    return parameters, impedance
+
+
+def driver_parameters(folder):
+    """Gain to the power stage gate of every code, and the Rapp curve of the
+    top mode, from the driver into its fixed load."""
     # Codes 011 and 100 are both mode 3, which takes their mean gain
     gains = {}
-    for code in CODES:
+    for code in range(8):
         table = read_table(os.path.join(folder, "driver_ac_code%d.dat" % code),
                            ["gate_r", "gate_i"])
         gate = abs(complex(table["gate_r"][0], table["gate_i"][0]))
         gains.setdefault(UNITS_OF_CODE[code], []).append(gate / 0.5)
-    for units, values in gains.items():
-        parameters["G_DRV_M%d" % units] = float(np.mean(values))
+    parameters = {"G_DRV_M%d" % units: float(np.mean(values)) for units, values in gains.items()}
 
     drive, gate = [], []
     for level in DRIVER_LEVELS:
@@ -262,25 +383,6 @@ def driver_parameters(folder):
     vsat, p, rms = fit_rapp(drive, gate, parameters["G_DRV_M6"])
     parameters.update(VSAT_DRV=vsat, P_DRV=p)
     return parameters, rms
-
-
-def power_parameters(folder):
-    """Gain, Rapp curve and current of the power stage with its output network."""
-    table = read_table(os.path.join(folder, "power_ac.dat"),
-                       ["gate_r", "gate_i", "out_r", "out_i"])
-    gain = abs(complex(table["out_r"][0], table["out_i"][0])
-               / complex(table["gate_r"][0], table["gate_i"][0]))
-
-    gate, output, current = [], [], []
-    for drive in POWER_DRIVES:
-        table = read_table(os.path.join(folder, "power_vd%s.dat" % drive),
-                           ["gate", "rf_out", "ipa"])
-        gate.append(fundamental(table["scale"], table["gate"]))
-        output.append(fundamental(table["scale"], table["rf_out"]))
-        current.append(window_mean(table["scale"], table["ipa"]))
-    vsat, p, rms = fit_rapp(gate, output, gain)
-    _, linear, square = fit_current(output, current)
-    return {"G_PS": gain, "VSAT_PS": vsat, "P_PS": p, "K_PS1": linear, "K_PS2": square}, rms
 
 
 def wake_parameters(folder):
@@ -298,16 +400,31 @@ def wake_parameters(folder):
     }
 
 
+def transistor_p1db(folder):
+    """Output 1-dB point of the whole circuit, from the power bench's own deck
+    and measurement at the run's corner, in a folder of its own."""
+    sweep = os.path.join(folder, TRANSISTOR_SWEEP)
+    os.makedirs(sweep, exist_ok=True)
+    simulate(os.path.join(ROOT, "benches", "power.sp"), sweep)
+    pout, _, _, _ = power_sweep(sweep)
+    p1db, _ = compression_point(POWER_LEVELS, pout)
+    return p1db
+
+
 # ============================================================================
 # Model
 # ============================================================================
 
-PARAMETERS = ["VDD_FIT",
-              "G_DRV_M1", "G_DRV_M2", "G_DRV_M3", "G_DRV_M4", "G_DRV_M5", "G_DRV_M6",
-              "VSAT_DRV", "P_DRV", "G_PS", "VSAT_PS", "P_PS",
-              "I_BIAS", "I_SEG", "I_DRV_M0", "I_DRV_M1", "I_DRV_M2", "I_DRV_M3", "I_DRV_M4",
-              "I_DRV_M5", "I_DRV_M6", "I_PS_Q", "K_PS1", "K_PS2", "I_STANDBY",
-              "T_DRV_NS", "TAU_DRV_NS", "T_PS_NS", "TAU_PS_NS"]
+PARAMETERS = (["VDD_FIT"]
+              + ["G_DRV_M%d" % units for units in range(7)]
+              + ["VSAT_DRV", "P_DRV", "G_PS",
+                 "I_BIAS", "I_SEG"]
+              + ["I_DRV_M%d" % units for units in range(7)]
+              + ["I_PS_Q", "K_PS0", "K_PS1", "K_PS2", "OUT_PS_MAX", "I_STANDBY",
+                 "T_DRV_NS", "TAU_DRV_NS", "T_PS_NS", "TAU_PS_NS", "PS_POINTS"]
+              + ["PS_DRIVE_%d" % point for point in range(1, TABLE_POINTS + 1)]
+              + ["PS_GAIN_%d" % point for point in range(1, TABLE_POINTS + 1)])
+INTEGER_PARAMETERS = {"PS_POINTS"}
 
 
 def parameter_text(parameters, origin):
@@ -320,7 +437,10 @@ def parameter_text(parameters, origin):
     lines = ["// Generated by scripts/model_fit.py: %s" % origin]
     for index, name in enumerate(PARAMETERS):
         comma = "," if index < len(PARAMETERS) - 1 else ""
-        lines.append("parameter real %-10s = %.6g%s" % (name, parameters[name], comma))
+        if name in INTEGER_PARAMETERS:
+            lines.append("parameter int  %-11s = %d%s" % (name, round(parameters[name]), comma))
+        else:
+            lines.append("parameter real %-11s = %.6g%s" % (name, parameters[name], comma))
     return "\n".join(lines) + "\n"
 
 
@@ -340,7 +460,8 @@ def read_figures(text):
 
 
 def run_model(folder):
-    """The model's S21 of every code and 1-dB point, from Icarus."""
+    """The model's S21 of every code, its 1-dB point and the gate amplitude
+    there, from Icarus."""
     binary = os.path.join(folder, "model_sweep.vvp")
     sources = [os.path.join(ROOT, "model", "step_pa_model.sv"),
                os.path.join(ROOT, "rtl", "gain_ctrl.sv"),
@@ -355,7 +476,7 @@ def run_model(folder):
     if run.returncode != 0:
         raise FitError("the model run failed (exit %d)" % run.returncode)
     figures = read_figures(run.stdout)
-    wanted = ["s21_code%d_db" % code for code in CODES] + ["ocp1db_dbm"]
+    wanted = ["s21_code%d_db" % code for code in range(8)] + ["ocp1db_dbm", "gate_p1db_v"]
     missing = [name for name in wanted if name not in figures]
     if missing:
         raise FitError("the model run printed no %s" % ", ".join(missing))
@@ -370,39 +491,57 @@ def s21_error(model, whole):
     return max(abs(model[code] - whole[code]) for code in CODES)
 
 
+def p1db_error(model, transistors):
+    """Distance between the model's 1-dB point and the transistors', either side."""
+    if not (math.isfinite(model) and math.isfinite(transistors)):
+        raise FitError("non-finite 1-dB point")
+    return abs(model - transistors)
+
+
 # ============================================================================
 # Command line
 # ============================================================================
 
 def fit(folder, corner, vdd):
-    header = os.environ.get("SIGNOFF_HEADER")
-    netlist = os.environ.get("SIGNOFF_NETLIST")
-    if not header or not netlist:
-        raise FitError("no corner header or netlist (SIGNOFF_HEADER, SIGNOFF_NETLIST)")
-    pdk_root = os.environ.get("PDK_ROOT", "/opt/pdk")
-    for name in DECKS:
-        prepare_deck(os.path.join(ROOT, "benches", "model", name + ".sp"), header, netlist,
-                     os.path.join(folder, name + ".sp"), pdk_root)
-        run_ngspice(folder, name)
+    decks = os.path.join(ROOT, "benches", "model")
+    simulate(os.path.join(decks, "whole.sp"), folder)
+    simulate(os.path.join(decks, "power.sp"), folder)
+    power, impedance = power_parameters(folder)
+
+    # The driver is loaded by the power stage's own input impedance
+    load_r, load_c = fixed_load(impedance)
+    simulate(os.path.join(decks, "driver.sp"), folder, {"load_r": load_r, "load_c": load_c})
+    simulate(os.path.join(decks, "wake.sp"), folder)
 
     parameters = {"VDD_FIT": vdd}
     driver, driver_rms = driver_parameters(folder)
-    power, power_rms = power_parameters(folder)
     parameters.update(driver)
     parameters.update(power)
+    parameters.update(current_parameters(folder))
     parameters.update(wake_parameters(folder))
     with open(os.path.join(folder, "step_pa_model_params.svh"), "w") as handle:
         handle.write(parameter_text(parameters, "block simulations at %s" % corner))
 
     model = run_model(folder)
+    largest_drive = parameters["PS_DRIVE_%d" % TABLE_POINTS]
+    if model["gate_p1db_v"] > largest_drive:
+        raise FitError("the model's 1-dB point drives the gate to %.3g V, beyond the power "
+                       "stage's sweep (%.3g V)" % (model["gate_p1db_v"], largest_drive))
     whole = whole_s21(folder)
-    model_s21 = {code: model["s21_code%d_db" % code] for code in CODES}
+    model_s21 = {code: model["s21_code%d_db" % code] for code in range(8)}
+
+    transistors = transistor_p1db(folder)
     return {
         "ocp1db_dbm": model["ocp1db_dbm"],
+        "p1db_transistors_dbm": transistors,
+        "p1db_error_db": p1db_error(model["ocp1db_dbm"], transistors),
         "s21_error_db": s21_error(model_s21, whole),
         "s21_top_db": model_s21[7],
+        "s21_mute_db": model_s21[0],
+        "s21_mute_error_db": abs(model_s21[0] - whole[0]),
         "fit_driver_rms_db": driver_rms,
-        "fit_power_rms_db": power_rms,
+        "load_r_ohm": load_r,
+        "load_c_pf": 1e12 * load_c,
     }
 
 

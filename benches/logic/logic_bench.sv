@@ -67,6 +67,12 @@ module logic_bench;
              + (segments[2] === 1'b1 ? 3 : 0);
     endfunction
 
+    function automatic int segments_of(input logic [2:0] segments);
+        return (segments[0] === 1'b1 ? 1 : 0)
+             + (segments[1] === 1'b1 ? 1 : 0)
+             + (segments[2] === 1'b1 ? 1 : 0);
+    endfunction
+
     function automatic real gain_db();
         return rf_out > 0.0 ? 20.0 * $log10(rf_out / rf_in) : -200.0;
     endfunction
@@ -124,18 +130,56 @@ module logic_bench;
 
     real settled_db [8];
 
-    // Code 000 mutes the output while the power stage stays biased
+    // Code 000 passes only the switched-off array's feedthrough, while the
+    // power stage stays biased
     task automatic check_awake(input string where);
         checks++;
-        if (gain == 3'b000) begin
-            if (rf_out != 0.0)
-                fail($sformatf("%s: rf_out is %g V at code 000", where, rf_out));
-            if (!(dut.i_vdd_pa > 0.0))
-                fail($sformatf("%s: the power stage draws no current at code 000", where));
-        end else if (magnitude(gain_db() - settled_db[gain]) > 0.01) begin
+        if (gain == 3'b000 && !(dut.i_vdd_pa > 0.0))
+            fail($sformatf("%s: the power stage draws no current at code 000", where));
+        if (magnitude(gain_db() - settled_db[gain]) > 0.01)
             fail($sformatf("%s: gain is %0.3f dB, %0.3f dB when settled", where,
                            gain_db(), settled_db[gain]));
-        end
+    endtask
+
+    // ========================================================================
+    // Quiescent currents
+    // ========================================================================
+
+    // With no carrier, each supply's current must lie within 5 % of the
+    // fitted idle current of the code: I_BIAS and I_SEG for each segment
+    // on (vdd), the mode's I_DRV (vdd_drv) and I_PS_Q (vdd_pa).
+    localparam real CURRENT_TOLERANCE = 0.05;
+
+    function automatic real driver_idle(input int mode);
+        case (mode)
+            1:       return dut.I_DRV_M1;
+            2:       return dut.I_DRV_M2;
+            3:       return dut.I_DRV_M3;
+            4:       return dut.I_DRV_M4;
+            5:       return dut.I_DRV_M5;
+            6:       return dut.I_DRV_M6;
+            default: return dut.I_DRV_M0;
+        endcase
+    endfunction
+
+    task automatic check_current(input string where, input string supply, input real found,
+                                 input real expected);
+        if (!(magnitude(found - expected) <= CURRENT_TOLERANCE * magnitude(expected)))
+            fail($sformatf("%s: %s draws %g A, fitted %g A", where, supply, found, expected));
+    endtask
+
+    task automatic check_quiescent(input string where);
+        real carrier;
+
+        checks++;
+        carrier = rf_in;
+        rf_in = 0.0;
+        #1;
+        check_current(where, "vdd", dut.i_vdd, dut.I_BIAS + dut.I_SEG * segments_of(gain));
+        check_current(where, "vdd_drv", dut.i_vdd_drv, driver_idle(mode_of(gain)));
+        check_current(where, "vdd_pa", dut.i_vdd_pa, dut.I_PS_Q);
+        rf_in = carrier;
+        #1;
     endtask
 
     // ========================================================================
@@ -235,15 +279,16 @@ module logic_bench;
             #SETTLE_NS;
             check_decoder($sformatf("code %03b", gain));
             settled_db[code] = gain_db();
-            if (code != 0 && magnitude(dut.s21_small_db - settled_db[code]) > 0.05)
+            if (magnitude(dut.s21_small_db - settled_db[code]) > 0.05)
                 fail($sformatf("code %03b: s21_small_db is %0.3f dB, rf_out over rf_in gives %0.3f dB",
                                gain, dut.s21_small_db, settled_db[code]));
             check_awake($sformatf("code %03b", gain));
+            check_quiescent($sformatf("code %03b", gain));
         end
 
-        // Gain rises strictly with the mode
-        for (int low = 1; low < 8; low++)
-            for (int high = 1; high < 8; high++)
+        // Gain rises strictly with the mode, from the feedthrough of code 000
+        for (int low = 0; low < 8; low++)
+            for (int high = 0; high < 8; high++)
                 if (mode_of(low) < mode_of(high) && !(settled_db[high] > settled_db[low]))
                     fail($sformatf("code %03b (mode %0d) gives %0.3f dB, not above %0.3f dB of code %03b (mode %0d)",
                                    high[2:0], mode_of(high), settled_db[high],
@@ -281,6 +326,7 @@ module logic_bench;
             #SETTLE_NS;
             check_decoder($sformatf("code %03b after waking", gain));
             check_awake($sformatf("code %03b after waking", gain));
+            check_quiescent($sformatf("code %03b after waking", gain));
         end
 
         $display("%0d check points, %0d skewed code changes", checks, changes);

@@ -1,38 +1,46 @@
-* driver.sp    Input network and driver array into the interstage and power stage
-.include ../../spice/step_pa.spice
-.include ../../build/netlist/gain_ctrl.spice
-.include ../fixture.spice
+* driver.sp    Input network, driver array and interstage into a fixed load
+.include ../supplies.spice
 
-* Gain code and drive
-* The 50 ohm source's open-circuit amplitude is twice the incident wave.
+* Bias and segment controls
 .param code=7
+Ven    en     0 {vdd}
+Ven_b  en_b   0 0
+Vs0    seg_on0 0 {vdd*(code-2*floor(code/2))}
+Vs1    seg_on1 0 {vdd*(floor(code/2)-2*floor(code/4))}
+Vs2    seg_on2 0 {vdd*floor(code/4)}
+Xbias  iref en en_b pb_drv vb_ps vpark vdd 0 bias_gen
+
+* Signal path up to the power stage gate
+Xin    rf_in g 0 input_match
+Xdrv   g d pb_drv vpark seg_on0 seg_on1 seg_on2 vdd 0 driver_array
+Xis    d p vdd_drv vb_ps 0 interstage_match
+
+* Power stage input
+* load_r and load_c are the series form of the power stage's input
+* impedance at 2.44 GHz, which scripts/model_fit.py takes from power.sp at
+* the same corner and sets before this deck runs.
+Rgate  p pl {load_r}
+Cgate  pl 0 {load_c}
+
+* 50 ohm source at the available power pav (dBm)
+* The source's open-circuit amplitude is twice the incident wave.
 .param pav=-20
-Ven    en_drive    0 {vdd}
-Vg0    gain0_drive 0 {vdd*(code-2*floor(code/2))}
-Vg1    gain1_drive 0 {vdd*(floor(code/2)-2*floor(code/4))}
-Vg2    gain2_drive 0 {vdd*floor(code/4)}
 Vsrc   src 0 dc 0 ac 1 sin(0 {sqrt(8*50*1e-3*pwr(10,pav/10))} 2.44e9)
 Rsrc   src rf_in 50
-Rload  rf_out 0 50
 
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-save v(src) v(rf_out) v(xdut.p) i(vdd) i(vdrv) i(vpa) i(viref)
+save v(src) v(p)
 
-* Quiescent currents and small-signal gain to the power stage gate
+* Small-signal gain to the power stage gate in every code
 foreach code 0 1 2 3 4 5 6 7
   alterparam code = $code
   reset
-  op
-  let idd  = -i(vdd) + i(viref)
-  let idrv = -i(vdrv)
-  let ipa  = -i(vpa)
-  wrdata driver_op_code{$code}.dat idd idrv ipa
   ac lin 1 2.44e9 2.44e9
-  let gate_r = real(v(xdut.p))
-  let gate_i = imag(v(xdut.p))
+  let gate_r = real(v(p))
+  let gate_i = imag(v(p))
   wrdata driver_ac_code{$code}.dat gate_r gate_i
 end
 
@@ -43,10 +51,8 @@ foreach pav -20 -15 -12 -9 -6 -3 0
   reset
   tran 4p 30n 22n 4p
   let src  = v(src)
-  let gate   = v(xdut.p)
-  let rf_out = v(rf_out)
-  let idrv   = -i(vdrv)
-  wrdata driver_pav{$pav}.dat src gate rf_out idrv
+  let gate = v(p)
+  wrdata driver_pav{$pav}.dat src gate
 end
 .endc
 .end

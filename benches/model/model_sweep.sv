@@ -38,6 +38,7 @@ module model_sweep;
     endfunction
 
     real level, pout, gain_db, small_db, previous_level, previous_gain, share, ocp1db, pae;
+    real previous_gate, gate_p1db;
     int  sweep_file, found;
 
     initial begin
@@ -49,7 +50,7 @@ module model_sweep;
 
         // Small-signal S21 of every code
         rf_in = wave(SMALL_DBM);
-        for (int code = 1; code < 8; code++) begin
+        for (int code = 0; code < 8; code++) begin
             gain = code;
             #1 $display("s21_code%0d_db = %.6f", code, 20.0 * $log10(rf_out / rf_in));
         end
@@ -62,6 +63,7 @@ module model_sweep;
         small_db = 0.0;
         previous_level = SMALL_DBM;
         previous_gain = 0.0;
+        previous_gate = 0.0;
         for (int step = 0; SMALL_DBM + step * STEP_DB <= LAST_DBM + 1e-9; step++) begin
             level = SMALL_DBM + step * STEP_DB;
             rf_in = wave(level);
@@ -74,6 +76,7 @@ module model_sweep;
                 share = (previous_gain - (small_db - 1.0)) / (previous_gain - gain_db);
                 ocp1db = (previous_level + previous_gain)
                        + share * (pout - (previous_level + previous_gain));
+                gate_p1db = previous_gate + share * (dut.v_gate - previous_gate);
                 found = 1;
             end
             if (step % 50 == 0) begin
@@ -84,12 +87,14 @@ module model_sweep;
             end
             previous_level = level;
             previous_gain = gain_db;
+            previous_gate = dut.v_gate;
         end
         $fclose(sweep_file);
 
         if (!found)
             $fatal(1, "model_sweep: no 1 dB of compression up to %.1f dBm in", LAST_DBM);
         $display("ocp1db_dbm = %.6f", ocp1db);
+        $display("gate_p1db_v = %.6f", gate_p1db);
         $finish;
     end
 

@@ -1,4 +1,4 @@
-* whole.sp    S21 of the whole step PA in every gain code
+* whole.sp    Idle currents and S21 of the whole step PA in every gain code
 .include ../../spice/step_pa.spice
 .include ../../build/netlist/gain_ctrl.spice
 .include ../fixture.spice
@@ -16,9 +16,15 @@ V2     rf_out 0 dc 0 ac 0 portnum 2 z0 50
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-foreach code 1 2 3 4 5 6 7
+save i(vdd) i(vdrv) i(vpa) i(viref)
+foreach code 0 1 2 3 4 5 6 7
   alterparam code = $code
   reset
+  op
+  let idd  = -i(vdd) + i(viref)
+  let idrv = -i(vdrv)
+  let ipa  = -i(vpa)
+  wrdata whole_op_code{$code}.dat idd idrv ipa
   sp lin 1 2.44e9 2.44e9
   let s21r = real(s_2_1)
   let s21i = imag(s_2_1)

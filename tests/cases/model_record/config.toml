@@ -34,3 +34,8 @@ max    = 1.0
 name   = "p1db_transistors"
 figure = "power.p1db_dbm"
 min    = 8
+
+[[spec]]
+name   = "model_p1db_error"
+figure = "model.p1db_error_db"
+max    = 0.5

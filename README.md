@@ -126,23 +126,33 @@ the array was extracted.
 ## 4. Real-number model
 
 `model/step_pa_model.sv` models the amplifier for chip simulations: the
-gain of each mode, compression as a cascade of two Rapp curves, the supply
-currents against mode and output power, and each stage's wake-up envelope.
-It contains the decoder's RTL. Its parameters for each corner are in
-`model/params/CORNER/step_pa_model_params.svh`, and a simulation picks a
-corner by its include path (`iverilog -g2012 -I model/params/tt ...`).
+gain of each mode and the feedthrough of code 000, compression as a Rapp
+curve for the driver followed by a table of the power stage's gain against
+drive, the supply currents against mode and output power, and each stage's
+wake-up envelope. It contains the decoder's RTL. Its parameters for each
+corner are in `model/params/CORNER/step_pa_model_params.svh`, and a
+simulation picks a corner by its include path (`iverilog -g2012 -I
+model/params/tt ...`).
 
 The model bench (`signoff sim signoff/step_pa.toml model --corner C`)
 simulates the blocks at the corner through the corner's models and cells
-(`benches/model/*.sp`), fits the parameters with `scripts/model_fit.py`,
-runs the model in Icarus (`benches/model/model_sweep.sv`) and prints
-`ocp1db_dbm`, the model's output 1-dB point, and `s21_error_db`, its
-largest S21 difference from the whole circuit over the six modes. It fails
-when a simulation or a fit fails. The planted fault
-`tests/faults/output_choke_loss.patch` enters the output choke's loss as
-39.9 ohm instead of 3.99 ohm, and the compression row must fail on it. The
-model's equations, parameters and limits are in section 7 of the
-datasheet.
+(`benches/model/*.sp`). The power stage with its output network gives its
+gain table and its input impedance at the gate, and the driver with its
+input and interstage networks is then simulated into a fixed resistor and
+capacitor equal to that impedance. `scripts/model_fit.py` fits the
+parameters, runs the model in Icarus (`benches/model/model_sweep.sv`) and
+runs the power bench's own deck and measurement (`benches/power.sp`,
+`benches/measure.py`) at the same corner. It prints `ocp1db_dbm`, the
+model's output 1-dB point, `p1db_error_db`, its difference from the
+transistors' 1-dB point, and `s21_error_db`, its largest S21 difference
+from a separate simulation of the whole circuit over the six modes. The
+project row `model_p1db_error` holds the difference to 0.5 dB at every
+corner. The bench takes about 3.1 minutes of one core at a corner, of which
+the transistor sweep takes 2.3. It fails when a simulation or a fit fails.
+The planted fault `tests/faults/output_choke_loss.patch` enters the output
+choke's loss as 39.9 ohm instead of 3.99 ohm, and the compression row must
+fail on it. The model's equations, parameters and limits are in section 7
+of the datasheet.
 
 ## 5. Logic checks
 
@@ -171,7 +181,10 @@ changes), and the rise and fall of the enable at every code. en and
 en_b must not move during any code change. While asleep, seg_on must be
 000 whatever the code, and the model must be muted at its standby current.
 The small-signal gain read from rf_out over rf_in must rise strictly with
-the mode. The reset test (`benches/logic/reset_test.sv`) holds the enable
+the mode, from the feedthrough of code 000. With no carrier, the model's
+current from vdd, vdd_drv and vdd_pa in every code must lie within 5% of
+the idle currents fitted from the whole circuit (`I_BIAS` and `I_SEG` for
+each segment that is on, the mode's `I_DRV_Mn` and `I_PS_Q`). The reset test (`benches/logic/reset_test.sv`) holds the enable
 low while the gain bits are x, then z, then every mix of 0, 1, x and z,
 and counts outputs of gain_ctrl that are unknown. A testbench that stops
 before its end prints no count, so the run fails.
@@ -231,7 +244,7 @@ results to `doc/records/`, failures included.
 | `make record-power-ss_hot` | power bench at ss_hot | `power_ss_hot.txt` |
 | `make record-stability-extracted` | stability bench at tt on the extracted array | `stability_extracted.txt` |
 | `make layout-png` | picture of the drawn array | `doc/driver_array_layout.png` |
-| `make record-model` | model and power benches at every corner, and each corner's fitted model parameters into `model/params/` | `model_vs_transistors.txt` |
+| `make record-model` | model bench, with its transistor power sweep, at every corner, and each corner's fitted model parameters into `model/params/` | `model_vs_transistors.txt` |
 | `make record-code-change` | code change 011 to 100 with 1 ns of skew at ss_cold, both orders | `code_change_ss_cold.txt` |
 | `make plots` | S21 sweep at tt, power and model benches at tt and ss_hot, wake bench at tt and ss_cold | PNG plots in `doc/` |
 
