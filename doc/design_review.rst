@@ -12,9 +12,10 @@ Step PA design review
 The plan was reviewed before design work by reviewers who had only the
 specification and the plan, and it was fixed before any block was drawn. A
 second reading of the plan and the specification added R8, and a reading of
-the re-sized power stage and the drawn array added R9 to R12. The table
-below keeps each finding with its failing case, its severity, the fix and
-the test or run that covers it.
+the re-sized power stage and the drawn array added R9 to R12. A reading of
+the signed-off design added R13 to R18, and a reading of the plan's repairs
+added R22. The table below keeps each finding with its failing case, its
+severity, the fix and the test or run that covers it.
 
 .. list-table::
    :header-rows: 1
@@ -140,6 +141,86 @@ the test or run that covers it.
      - MIM capacitors beside the array in the drawn layout.
      - stability bench once on the extracted array
        (``doc/records/stability_extracted.txt``).
+
+   * - R13
+     - ff_hot, 1.98 V, enable low with code 111 held. Each gain pin's
+       always-on pull-down sinks 8.7 uA, so the amplifier draws 25.6 uA
+       against the 2 uA row, and the wake bench summed only vdd, vdd_drv,
+       vdd_pa and iref (0.298 uA).
+     - high
+     - No pull-down on a gain pin, since the decoder gates every gain bit
+       with the enable. Standby sums the current of every pin, each by its
+       magnitude, with codes 111 and 000 held through sleep.
+     - ``standby`` row at ff_hot (wake bench, every pin counted),
+       ``test_standby_counts_gain_pin`` in ``tests/test_measure.py``, and
+       the gain pins left open in ``make record-standby-float``
+       (``doc/records/standby_float.txt``).
+   * - R14
+     - tt, resistance extracted. The drawn array's sources return through
+       about 43 ohm of thin metal and single vias, and its gain falls from
+       12.7 dB to 6.7 dB.
+     - high
+     - Via arrays at every slot into a metal4 strap over the row, 0.49 ohm
+       from the port to the last slot, with its sizing beside it in the
+       layout script. Sign-off extraction stays capacitance only.
+     - ``make record-rc`` (``doc/records/rc_extraction.txt``). The array
+       gain with resistance is 1.6 dB under the capacitance-only figure at
+       tt, against 0.3 dB allowed. That miss stays in the record. Magic
+       gives every diffusion contact 185 ohm, and at most 0.8 mV of the
+       sources' 7.7 to 9.1 mV lies in the strap and vias (design note 18).
+   * - R15
+     - Code 000 with the extracted array. S21 is -27.9 dB against about
+       -64 dB on the schematic, because d runs over every x strip and
+       across the input gate spines.
+     - high
+     - d leaves each cascode straight up to a bus above the row, x and d
+       contacts sit at opposite ends of the cascode strips, and the cascode
+       gate trunks run over a grounded plane.
+     - ``mute_isolation`` row (gain bench, code 000, at most -40 dB) at
+       every corner, and the model's fitted feedthrough of code 000.
+   * - R16
+     - The driver's gain is read from the whole circuit at the power stage
+       gate, so the product of the two block gains is the whole circuit's
+       S21 and ``model_s21`` cannot fail.
+     - medium
+     - The driver with its networks is simulated into a fixed load equal to
+       the power stage's input impedance from the power stage's own run,
+       and the model's 1-dB point is compared with a transistor power sweep
+       at the same corner.
+     - ``model_s21`` and ``model_p1db_error`` rows at every corner (model
+       bench).
+   * - R17
+     - Code 111. The model sums three one-bit comparisons, so it draws
+       0.35 mA from vdd against 0.80 mA on transistors.
+     - medium
+     - Segments counted with ``$countones``.
+     - ``logic_bench`` row, which checks every code's idle currents
+       against the fitted parameters within 5 %.
+   * - R18
+     - Minor findings: the driver's input devices leave saturation at
+       ss_hot 4 to 7 dB below the driver's 1-dB drive, a stale comment on
+       the power stack's mid node, the second harmonic at -10.9 dBc, no
+       wire load on vpark, replicas 62 to 69 um from the row and end
+       dummies inside the slot pitch, and a model that drops its current
+       constant and extrapolates past its data.
+     - low
+     - Replicas and dummies redrawn in the row at the slot pitch (design
+       note 19), a 20 fF wire load on vpark, the comment corrected, and the
+       model's current and power stage table held flat past the data. The
+       driver's early triode is left, because the 1-dB point is set by the
+       power stage and holds 11.5 dBm at ss_hot on transistors. The second
+       harmonic is left, because the specification has no harmonic row and
+       linearization comes later.
+     - ``p1db_transistors`` row at every corner, LVS of the drawn array,
+       and ``tests/test_model_fit.py`` for the flat holds.
+   * - R22
+     - ff_cold. One Rapp curve for the power stage reads the model's 1-dB
+       point 0.55 dB above the transistors, because the stage compresses
+       softly from low drive.
+     - medium
+     - The power stage's gain against drive is a table from its block
+       sweep, interpolated.
+     - ``model_p1db_error`` row at every corner (model bench).
 
 2. Architecture changes
 =======================
