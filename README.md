@@ -32,7 +32,7 @@ The signal path and its controls are shown below.
 | gain_ctrl | `rtl/gain_ctrl.sv` | decoder, synthesised to sky130_fd_sc_hd cells | routed by the OpenROAD flow for timing only |
 | bias_gen | `xschem/bias_gen.sch` | reference switch, nmos and pmos mirrors, power stage replica, vpark, sleep switches | no |
 | input_match | `xschem/input_match.sch` | series coil, shunt MIM capacitor, 200 ohm shunt | no, coil off core |
-| driver_array | `xschem/driver_array.sch`, drawn in `layout/driver_array.tcl` | six unit cascode pairs in segments of 1, 2 and 3, with per-segment coupling, switched bias branch, two-finger replica, cascode gate inverter and source park clamp | yes, Magic |
+| driver_array | `xschem/driver_array.sch`, drawn in `layout/driver_array.tcl` | six unit cascode pairs in segments of 1, 2 and 3, with per-segment coupling, switched bias branch, replica of two unit fingers in the row, cascode gate inverter and source park clamp | yes, Magic |
 | interstage_match | `xschem/interstage_match.sch` | load coil, damping resistor, 6.4 pF coupling MIM capacitor, 2 kohm gate feed from vb_ps with a 2 pF decoupling capacitor | no, coil off core |
 | power_stage | `xschem/power_stage.sch` | 960 um common-source device (2 x 480 um) under a 1920 um cascode (4 x 480 um), stack gate resistor and 1.8 pF capacitor | no |
 | output_match | `xschem/output_match.sch` | choke, series MIM capacitor and shunt coil, an L section from 50 ohm to 27.7 ohm at the drain | no, coils off core |
@@ -43,6 +43,11 @@ extracted netlist (capacitance only) replaces its schematic in every
 bench. The other blocks are simulated from their schematics with
 estimated wire loads. Coils lie off the drawn core and are modelled as an
 inductor with a series resistor for a Q of 10 at 2.44 GHz.
+
+Sign-off extracts capacitance only, so the wiring that carries bias or
+supply current is sized by hand, with its current, width, vias and drop in
+a comment beside it in the layout script. `make record-rc` checks the
+drawn array with its wire resistance extracted as well (section 3).
 
 ## 2. Pins
 
@@ -90,7 +95,7 @@ too.
 | Least mode step (dB) | >= 0.1 | 1.476 | 1.483 | 1.484 | 1.465 | 1.463 | 1.486 |
 | Rollett mu, 0.1 to 10 GHz | > 1 | 1.220 | 1.209 | 1.212 | 1.234 | 1.244 | 1.220 |
 | Wake-up (ns) | <= 500 | 194 | 242 | 281 | 155 | 161 | 188 |
-| Standby current (uA) | <= 2 | | | | 0.298 | | |
+| Standby current, every pin (uA) | <= 2 | | | | 0.298 | | |
 | Supply current at 8 dBm (mA) | <= 30 | 25.1 | | | | | |
 | Output power, -3 dBm in (dBm) | >= 8 | 15.43 | 13.52 | 14.80 | 15.81 | 16.81 | 11.99 |
 | Device peak at 8 dBm (V) | <= 1.98 | | | | 1.457 | 1.387 | |
@@ -244,11 +249,13 @@ results to `doc/records/`, failures included.
 | `make record-power-ss_hot` | power bench at ss_hot | `power_ss_hot.txt` |
 | `make record-stability-extracted` | stability bench at tt on the extracted array | `stability_extracted.txt` |
 | `make layout-png` | picture of the drawn array | `doc/driver_array_layout.png` |
+| `make record-rc` | array, gain and power benches with the drawn array extracted with and without wire resistance | `rc_extraction.txt` |
+| `make record-standby-float` | standby over every pin at ff_hot with the gain pins low, high and open | `standby_float.txt` |
 | `make record-model` | model bench, with its transistor power sweep, at every corner, and each corner's fitted model parameters into `model/params/` | `model_vs_transistors.txt` |
 | `make record-code-change` | code change 011 to 100 with 1 ns of skew at ss_cold, both orders | `code_change_ss_cold.txt` |
 | `make plots` | S21 sweep at tt, power and model benches at tt and ss_hot, wake bench at tt and ss_cold | PNG plots in `doc/` |
 
-The code change and S21 sweep benches are configured in
+The code change, S21 sweep and open gain pin benches are configured in
 `mk/records.toml`, which includes `signoff/step_pa.toml`, so they run
 only through these targets and never in `signoff run`.
 
