@@ -311,3 +311,43 @@ which clashed with the capacitors ``xc10`` and ``xc11``, and the generator
 dropped the cascodes of slots 10 and 11 without an error. LVS found them
 missing. The slot devices are now drawn by the script and have no
 instance names.
+
+25. Code 000 leaking through the cascodes' body
+===============================================
+
+With resistance extracted (``make record-rc``) the amplifier's S21 in code
+000 was -32.35 dB at tt against -50.30 dB from the capacitance extraction.
+Setting the resistors of one net to 1 mohm in the extracted netlist of the
+gain bench gave -50.32 dB for vss and no change beyond 0.03 dB for any
+other net, together or alone. The body of every row device reaches vss
+through the substrate taps above and below the row, and those were li
+strips joined to metal only at the end dummies. The extraction put 480 ohm
+between a cascode's body terminal and the vss port. At the input level of
+the bench (0.88 V at g) the cascodes' body followed x at 0.116 V and
+coupled it to d through the drain junctions, which put 3.6 mV on d. Tying
+every node of the top tap row to the port in the netlist gave -48.7 dB.
+
+The top tap row now carries metal1 over its whole length, with contacts
+along it, and every slot's three input vss strips rise to it on metal1. It
+carries no DC current. The body terminal now sees 77 ohm to the port, most
+of it in Magic's tap contacts, and sits at 2.8 mV with 0.54 mV on d. The
+figures below come from the gain bench (``signoff sim`` at each corner,
+``--samples 0``) with ``signoff/step_pa.toml`` and with the copy that
+``scripts/rc_record.py config`` makes of it.
+
+==============  ==========  ==========  ==========  ==========
+Corner          Mute C      Mute RC     Top C       Top RC
+==============  ==========  ==========  ==========  ==========
+tt              -50.68 dB   -48.91 dB   22.554 dB   21.31 dB
+ss_hot          -52.03 dB               20.477 dB
+ss_cold         -50.67 dB               22.325 dB
+ff_hot          -51.85 dB               22.169 dB
+ff_cold         -48.88 dB               24.729 dB
+ss_lowrc_hot    -54.37 dB   -52.85 dB   17.084 dB   16.02 dB
+==============  ==========  ==========  ==========  ==========
+
+The top mode with capacitance only moved by at most 0.002 dB. With
+resistance it gained 0.39 dB at tt, and the array bench with resistance
+gives 11.60 dB at tt against 11.20 dB before and 12.83 dB with capacitance
+only. The bottom tap row is crossed by the gate spines on metal1 and stays
+an li strip, and tying it too moved the mute by less than 0.1 dB.

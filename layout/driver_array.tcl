@@ -226,8 +226,12 @@ foreach k $segments {
     via2 $xx $yx
     reach x $k $xx
 
-    # vss strips up to the strap through a plate over the input
-    foreach n {0 2 4} { stripvias [strip $ci $n] -0.35 0.9 }
+    # vss strips up to the strap through a plate over the input, and up to
+    # the top tap row
+    foreach n {0 2 4} {
+        stripvias [strip $ci $n] -0.35 0.9
+        vwire m1 [strip $ci $n] 0.9 1.95 0.26
+    }
     srect m2 -3.1 -0.39 -0.05 1.6
     srect m3 -3.1 -0.2 -0.05 1.6
     set x1 [expr {min([at -2.75], [at -0.55])}]
@@ -301,6 +305,13 @@ foreach x [list -$dummy $dummy] {
 set tap [expr {$dummy + 2.7}]
 kitvia subconn -$tap  1.9  $tap  2.07
 kitvia subconn -$tap -2.07 $tap -1.9
+
+# The top tap row is strapped on metal1 and joins every slot's vss strips,
+# because the cascodes' body otherwise reaches vss only along the li tap
+# from the dummies. With resistance extracted that body followed x and
+# carried code 000's signal to d.
+rect viali -$tap 1.9 $tap 2.07
+hwire m1 1.985 [expr {-$tap - 0.06}] [expr {$tap + 0.06}] 0.23
 
 # vss strap on metal4 over the whole row, with the port at its centre.
 # Sheet resistances and current limits are the kit's, at 90 C, from
