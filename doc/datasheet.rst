@@ -149,56 +149,56 @@ its operating points of the whole circuit with no carrier.
      - Total (mA)
    * - 000
      - muted
-     - 
+     - -50.68
      - 0.13
      - 0.00
      - 10.71
      - 10.84
    * - 001
      - 1
-     - 7.15
+     - 7.17
      - 0.35
      - 0.83
      - 10.71
      - 11.89
    * - 010
      - 2
-     - 13.16
+     - 13.27
      - 0.35
      - 1.66
      - 10.71
      - 12.72
    * - 011
      - 3
-     - 16.57
+     - 16.67
      - 0.57
      - 2.50
      - 10.71
      - 13.78
    * - 100
      - 3
-     - 16.70
+     - 16.79
      - 0.35
      - 2.50
      - 10.71
      - 13.56
    * - 101
      - 4
-     - 19.06
+     - 19.17
      - 0.57
      - 3.33
      - 10.71
      - 14.61
    * - 110
      - 5
-     - 20.94
+     - 21.07
      - 0.57
      - 4.16
      - 10.71
      - 15.44
    * - 111
      - 6
-     - 22.42
+     - 22.55
      - 0.80
      - 4.99
      - 10.71
@@ -206,7 +206,7 @@ its operating points of the whole circuit with no carrier.
 
 Each segment that is on draws 0.22 mA from vdd in its replica and bias
 branch, so codes 011 and 100 differ in vdd current. They also differ by
-0.13 dB in S21, because one segment of three units and two of one and two
+0.12 dB in S21, because one segment of three units and two of one and two
 units load the drain differently.
 
 5. Electrical characteristics
@@ -267,7 +267,7 @@ The table below gives each row of the specification and the project's own
 rows at each corner. Each figure comes from ``signoff run
 signoff/step_pa.toml`` of this revision in CI, one run of each bench at each
 corner with mismatch off, and the bench is named in the first column. The
-source is the whole circuit with the driver array extracted, except the two
+source is the whole circuit with the driver array extracted, except the three
 model rows.
 
 .. list-table::
@@ -286,44 +286,53 @@ model rows.
    * - S21, top mode (gain), dB
      - >= 12
      - extracted
-     - 22.42
-     - 20.36
-     - 22.20
-     - 22.03
-     - 24.58
-     - 16.98
+     - 22.55
+     - 20.48
+     - 22.32
+     - 22.17
+     - 24.73
+     - 17.08
    * - Gain span (gain), dB
      - >= 8
      - extracted
-     - 15.27
-     - 15.26
-     - 15.26
-     - 15.28
-     - 15.26
-     - 15.43
+     - 15.38
+     - 15.37
+     - 15.36
+     - 15.40
+     - 15.37
+     - 15.54
    * - Least mode step (gain), dB
      - >= 0.1
      - extracted
-     - 1.476
-     - 1.483
-     - 1.484
-     - 1.465
-     - 1.463
-     - 1.486
+     - 1.481
+     - 1.485
+     - 1.485
+     - 1.474
+     - 1.472
+     - 1.493
+   * - S21, code 000 (gain), dB
+     - <= -40
+     - extracted
+     - -50.68
+     - -52.03
+     - -50.67
+     - -51.85
+     - -48.88
+     - -54.37
    * - S11, worst mode (gain), dB
      - <= -8
      - extracted
-     - -20.76
-     - -17.63
-     - -17.39
-     - -16.55
-     - -15.67
-     - -16.48
+     - -21.34
+     - -18.48
+     - -18.21
+     - -16.37
+     - -15.53
+     - -16.28
    * - Rollett mu, 0.1 to 10 GHz (stability)
      - > 1
      - extracted
      - 1.220
-     - 1.209
+     - 1.210
      - 1.212
      - 1.234
      - 1.244
@@ -340,45 +349,54 @@ model rows.
    * - Output power at -3 dBm in (drive), dBm
      - >= 8
      - extracted
-     - 15.43
+     - 15.45
      - 13.52
      - 14.80
-     - 15.81
-     - 16.81
-     - 11.99
+     - 15.85
+     - 16.84
+     - 12.02
    * - Output 1-dB point (power), dBm
      - >= 8
      - extracted
-     - 12.86
-     - 11.50
-     - 13.24
-     - 12.97
-     - 11.52
-     - 10.63
+     - 12.83
+     - 11.48
+     - 13.21
+     - 12.93
+     - 11.43
+     - 10.57
    * - Output 1-dB point (model), dBm
      - >= 8 at ss_hot
      - model
-     - 13.01
-     - 11.50
-     - 13.30
-     - 13.30
-     - 12.07
-     - 10.75
+     - 12.88
+     - 11.40
+     - 13.11
+     - 13.22
+     - 11.25
+     - 10.47
+   * - Model 1-dB point less transistors (model), dB
+     - <= 0.5
+     - model
+     - 0.046
+     - 0.077
+     - 0.096
+     - 0.288
+     - 0.182
+     - 0.102
    * - Model S21 error, six modes (model), dB
      - <= 1
      - model
-     - 0.064
-     - 0.053
-     - 0.053
-     - 0.077
+     - 0.063
+     - 0.055
+     - 0.056
      - 0.075
-     - 0.085
+     - 0.076
+     - 0.086
    * - Power sweep reference error (power), dB
      - <= 0.05
      - extracted
-     - 0.001
-     - 0.001
-     - 0.006
+     - 0.002
+     - 0.002
+     - 0.007
      - 0.000
      - 0.001
      - 0.000
@@ -387,7 +405,8 @@ S11 is a stretch row of the specification and gates nothing. The model's
 1-dB point is judged at ss_hot only, where the specification states the
 compression row, and the model's S21 at every corner. The project's row
 ``model_p1db_error`` holds the model's 1-dB point within 0.5 dB of the
-transistor power sweep's at every corner (section 5.4).
+transistor power sweep's at every corner (section 5.4), and the project's
+row ``mute_isolation`` holds S21 in code 000 at -40 dB or less.
 
 5.3 Figures at one corner
 -------------------------
@@ -403,7 +422,7 @@ comes from the same CI run.
      - Limit
      - Value
      - Corner and source
-   * - Standby current, enable low (wake)
+   * - Standby current, enable low, every pin (wake)
      - <= 2 uA
      - 0.298 uA
      - ff_hot, extracted
@@ -425,7 +444,7 @@ comes from the same CI run.
      - ff_cold, extracted
    * - Least mode step over 10 mismatch samples (gain)
      - >= 0.1 dB
-     - 1.433 dB
+     - 1.453 dB
      - tt, extracted
    * - Failed checks of the logic bench (logic)
      - 0
@@ -445,8 +464,15 @@ comes from the same CI run.
      - OpenROAD, routed
 
 The driver array alone (``signoff run signoff/driver_array.toml``) has no
-DRC error, matches LVS, and gives 12.71 dB of voltage gain into its
-interstage load at tt, 11.19 dB at ss_hot and 14.30 dB at ff_cold.
+DRC error, matches LVS, and gives 12.83 dB of voltage gain into its
+interstage load at tt, 11.28 dB at ss_hot and 14.45 dB at ff_cold.
+
+The standby current is the sum of the currents of every pin (vdd, vdd_drv,
+vdd_pa, iref, enable, the three gain pins and both RF pins, each by its
+magnitude) over 60 to 95 ns with the enable low, with the gain code held at
+111 and at 000 through sleep, and the larger of the two is given. With the
+gain pins left open at mid supply the figure rises by 0.04 nA at ff_hot
+(``make record-standby-float``, ``doc/records/standby_float.txt``).
 
 5.4 Model against transistors
 -----------------------------
@@ -466,33 +492,33 @@ at the same corner.
      - Transistors (dBm)
      - Model less transistors (dB)
    * - tt
-     - 12.89
-     - 12.86
-     - +0.03
+     - 12.88
+     - 12.83
+     - +0.05
    * - ss_hot
-     - 11.42
-     - 11.50
+     - 11.40
+     - 11.48
      - -0.08
    * - ss_cold
-     - 13.13
-     - 13.24
-     - -0.12
+     - 13.11
+     - 13.21
+     - -0.10
    * - ff_hot
-     - 13.23
-     - 12.97
-     - +0.26
+     - 13.22
+     - 12.93
+     - +0.29
    * - ff_cold
-     - 11.26
-     - 11.52
-     - -0.26
+     - 11.24
+     - 11.43
+     - -0.18
    * - ss_lowrc_hot
-     - 10.50
-     - 10.63
-     - -0.12
+     - 10.47
+     - 10.57
+     - -0.10
 
-The largest difference, 0.26 dB at the fast corners, comes from gain
-differences of 0.04 to 0.06 dB near the 1-dB point, where the fast corners
-compress slowly with drive. The transistor figure is read from input
+The largest differences, 0.29 dB at ff_hot and 0.18 dB at ff_cold, come
+from gain differences of 0.04 to 0.06 dB near the 1-dB point, where the
+fast corners compress slowly with drive. The transistor figure is read from input
 steps of 1 dB and the model's from steps of 0.01 dB.
 
 6. Typical curves
@@ -769,5 +795,5 @@ amplifier with digital gain control in 0.13 um CMOS (chapter 3, section
      - real-number model fitted at every corner for chip simulations.
 
 The reference design measured 22.4 to 31 dB of power gain over its six modes
-(its table 4.6). The step PA has 15.3 dB of span from 7.1 to 22.4 dB at tt,
+(its table 4.6). The step PA has 15.4 dB of span from 7.2 to 22.6 dB at tt,
 since its modes are evenly spaced in units rather than in width.

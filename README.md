@@ -89,35 +89,40 @@ too.
 
 | Row | Limit | tt | ss_hot | ss_cold | ff_hot | ff_cold | ss_lowrc_hot |
 |---|---|---|---|---|---|---|---|
-| S21 top mode (dB) | >= 12 | 22.42 | 20.36 | 22.20 | 22.03 | 24.58 | 16.98 |
-| S21 top mode at the crossing (dB) | >= 15 | | | | | | 16.98 |
-| Gain span (dB) | >= 8 | 15.27 | 15.26 | 15.26 | 15.28 | 15.26 | 15.43 |
-| Least mode step (dB) | >= 0.1 | 1.476 | 1.483 | 1.484 | 1.465 | 1.463 | 1.486 |
-| Rollett mu, 0.1 to 10 GHz | > 1 | 1.220 | 1.209 | 1.212 | 1.234 | 1.244 | 1.220 |
+| S21 top mode (dB) | >= 12 | 22.55 | 20.48 | 22.32 | 22.17 | 24.73 | 17.08 |
+| S21 top mode at the crossing (dB) | >= 15 | | | | | | 17.08 |
+| Gain span (dB) | >= 8 | 15.38 | 15.37 | 15.36 | 15.40 | 15.37 | 15.54 |
+| Least mode step (dB) | >= 0.1 | 1.481 | 1.485 | 1.485 | 1.474 | 1.472 | 1.493 |
+| S21 in code 000 (dB) | <= -40 | -50.68 | -52.03 | -50.67 | -51.85 | -48.88 | -54.37 |
+| Rollett mu, 0.1 to 10 GHz | > 1 | 1.220 | 1.210 | 1.212 | 1.234 | 1.244 | 1.220 |
 | Wake-up (ns) | <= 500 | 194 | 242 | 281 | 155 | 161 | 188 |
 | Standby current, every pin (uA) | <= 2 | | | | 0.298 | | |
 | Supply current at 8 dBm (mA) | <= 30 | 25.1 | | | | | |
-| Output power, -3 dBm in (dBm) | >= 8 | 15.43 | 13.52 | 14.80 | 15.81 | 16.81 | 11.99 |
+| Output power, -3 dBm in (dBm) | >= 8 | 15.45 | 13.52 | 14.80 | 15.85 | 16.84 | 12.02 |
 | Device peak at 8 dBm (V) | <= 1.98 | | | | 1.457 | 1.387 | |
-| Output 1-dB point, transistors (dBm) | >= 8 | 12.86 | 11.50 | 13.24 | 12.97 | 11.52 | 10.63 |
-| Power sweep reference error (dB) | <= 0.05 | 0.001 | 0.001 | 0.006 | 0.000 | 0.001 | 0.000 |
-| S11 worst mode (dB), stretch | <= -8 | -20.76 | -17.63 | -17.39 | -16.55 | -15.67 | -16.48 |
+| Output 1-dB point, transistors (dBm) | >= 8 | 12.83 | 11.48 | 13.21 | 12.93 | 11.43 | 10.57 |
+| Power sweep reference error (dB) | <= 0.05 | 0.002 | 0.002 | 0.007 | 0.000 | 0.001 | 0.000 |
+| S11 worst mode (dB), stretch | <= -8 | -21.34 | -18.48 | -18.21 | -16.37 | -15.53 | -16.28 |
 | Peak PAE (%), stretch | >= 20 | 37.5 | | | | | |
-| Output 1-dB compression, model (dBm) | >= 8 at ss_hot | 13.01 | 11.50 | 13.30 | 13.30 | 12.07 | 10.75 |
-| Model S21 error, six modes (dB) | <= 1 | 0.064 | 0.053 | 0.053 | 0.077 | 0.075 | 0.085 |
+| Output 1-dB compression, model (dBm) | >= 8 at ss_hot | 12.88 | 11.40 | 13.11 | 13.22 | 11.25 | 10.47 |
+| Model S21 error, six modes (dB) | <= 1 | 0.063 | 0.055 | 0.056 | 0.075 | 0.076 | 0.086 |
+| Model 1-dB point less transistors (dB) | <= 0.5 | 0.046 | 0.077 | 0.096 | 0.288 | 0.182 | 0.102 |
 
-The least mode step over 10 mismatch samples at tt is 1.433 dB (sample 2
+The least mode step over 10 mismatch samples at tt is 1.453 dB (sample 9
 of `signoff sim signoff/step_pa.toml gain --corner tt --samples 10`,
-limit 0.1 dB). With the driver array drawn alone, `signoff run
+limit 0.1 dB). Standby sums the current of every pin (vdd, vdd_drv, vdd_pa,
+iref, enable, the three gain pins and both RF pins, each by its magnitude)
+with the enable low and the gain code held at 111 and at 000 through sleep,
+and reports the larger. With the driver array drawn alone, `signoff run
 signoff/driver_array.toml` finds no DRC error in Magic's full rules or the
-kit's KLayout deck, matches LVS, and gives an array gain of 12.71 dB at
-tt, 11.19 dB at ss_hot and 14.30 dB at ff_cold (limit 9 dB). Stability on
+kit's KLayout deck, matches LVS, and gives an array gain of 12.83 dB at
+tt, 11.28 dB at ss_hot and 14.45 dB at ff_cold (limit 9 dB). Stability on
 the extracted array at tt is recorded in `doc/records/stability_extracted.txt`.
 
 The drive bench keeps every device within 1.98 V up to the highest input
 of -3 dBm in modes 6 and 5 at every corner (`pav_rated_dbm`). The power
-bench at tt gives 22.4 dB of small-signal gain and a driver drain swing of
-0.51 V peak at the 1-dB point. The compression row itself is judged on the
+bench at tt gives 22.6 dB of small-signal gain and a driver drain swing of
+0.50 V peak at the 1-dB point. The compression row itself is judged on the
 real-number model at ss_hot (section 4), and the model's 1-dB point is
 recorded beside the power bench's at every corner in
 `doc/records/model_vs_transistors.txt` (`make record-model`).
