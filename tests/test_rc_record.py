@@ -81,7 +81,9 @@ class ConfigTest(unittest.TestCase):
             target = os.path.join(work, "copy.toml")
             rc_record.write_config(source, target)
             with open(target, "rb") as handle:
-                self.assertEqual(tomllib.load(handle)["cell"][0]["parasitics"], "rc")
+                data = tomllib.load(handle)
+            self.assertEqual(data["cell"][0]["parasitics"], "rc")
+            self.assertEqual(data["patience"], 3)
 
     def test_garbled_config_fails(self):
         with tempfile.TemporaryDirectory() as work:
