@@ -711,7 +711,8 @@ reads 000 or 111 for that nanosecond. The bias follows the enable alone, so
 it stays up in both orders. The output still dips, because the segment that
 switches on must bring its own input gate bias up from ground while the
 ones that switch off stop at once. In a one-off run of the same deck at
-ss_cold that also saved the segment gates, segment 2's gate rose from 0.24 V
+ss_cold on the first drawing of the array, which also saved the segment
+gates, segment 2's gate rose from 0.24 V
 to 0.92 V between 63 and 71 ns, 3 to 11 ns after the change, while segment
 0's fell below 0.07 V within 5 ns. The change was run at ss_cold in mode 3
 with -10 dBm available (``make record-code-change``,
@@ -725,16 +726,16 @@ with -10 dBm available (``make record-code-change``,
      - Reads 000 first
      - Reads 111 first
    * - Steady output before the change
-     - 5.94 dBm
-     - 5.94 dBm
+     - 6.02 dBm
+     - 6.02 dBm
    * - Deepest dip below the steady output
-     - 43.8 dB
-     - 36.7 dB
+     - 58.0 dB
+     - 41.8 dB
    * - Time more than 1 dB below
      - 11.1 ns
      - 9.0 ns
    * - Largest move of pb_drv
-     - 103 mV
+     - 102 mV
      - 61 mV
    * - Largest move of vb_ps
      - 15 mV
