@@ -521,6 +521,70 @@ from gain differences of 0.04 to 0.06 dB near the 1-dB point, where the
 fast corners compress slowly with drive. The transistor figure is read from input
 steps of 1 dB and the model's from steps of 0.01 dB.
 
+5.5 Drawn array with wire resistance
+------------------------------------
+
+Sign-off extracts the drawn array with capacitance only, so the wiring that
+carries bias or supply current is sized by hand, with its current, width,
+vias and drop beside it in ``layout/driver_array.tcl``. ``make record-rc``
+runs the benches below once with the configurations in ``signoff/`` and
+once with copies that extract the array's resistance as well, and
+``doc/records/rc_extraction.txt`` keeps both. The figures are given below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 15 15 15 15
+
+   * - Figure (bench, corner)
+     - C only
+     - With R
+     - Difference
+     - Allowed
+   * - Array gain (array, tt), dB
+     - 12.83
+     - 11.60
+     - -1.23
+     - 0.3
+   * - Array gain (array, ss_hot), dB
+     - 11.28
+     - 10.23
+     - -1.05
+     - 0.3
+   * - Array gain (array, ff_cold), dB
+     - 14.45
+     - 13.01
+     - -1.44
+     - 0.3
+   * - S21, top mode (gain, tt), dB
+     - 22.55
+     - 21.31
+     - -1.24
+     - 0.5
+   * - S21, top mode (gain, ss_lowrc_hot), dB
+     - 17.08
+     - 16.02
+     - -1.06
+     - 0.5
+   * - Output 1-dB point (power, tt), dBm
+     - 12.83
+     - 12.33
+     - -0.50
+     - 0.5
+   * - S21, code 000 (gain, tt), dB
+     - -50.68
+     - -48.91
+     - 
+     - 
+
+The 1-dB point stays within its allowance, but every gain figure loses more
+with resistance than it is allowed, and those misses stay in the record. At tt the input devices' sources sit 7.7 to 9.1
+mV above the vss port, and at most 0.8 mV of that lies in the strap and its
+vias. The rest lies in Magic's resistance of 185 ohm for each n-diffusion
+contact, which the capacitance extraction and the device models leave out
+(design note 18). With resistance the top mode keeps 16.02 dB at
+ss_lowrc_hot, above the 15 dB of the crossing row and the 12 dB of the
+specification, and code 000 keeps -48.9 dB at tt.
+
 6. Typical curves
 =================
 

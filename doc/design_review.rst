@@ -164,10 +164,13 @@ severity, the fix and the test or run that covers it.
        from the port to the last slot, with its sizing beside it in the
        layout script. Sign-off extraction stays capacitance only.
      - ``make record-rc`` (``doc/records/rc_extraction.txt``). The array
-       gain with resistance is 1.6 dB under the capacitance-only figure at
-       tt, against 0.3 dB allowed. That miss stays in the record. Magic
-       gives every diffusion contact 185 ohm, and at most 0.8 mV of the
-       sources' 7.7 to 9.1 mV lies in the strap and vias (design note 18).
+       gain with resistance is 1.05 to 1.44 dB under the capacitance-only
+       figure at tt, ss_hot and ff_cold, against 0.3 dB allowed, and
+       top-mode S21 1.06 to 1.24 dB under, against 0.5 dB. Those misses
+       stay in the record. The 1-dB point at tt falls by 0.50 dB, within
+       its 0.5 dB. Magic gives every n-diffusion contact 185 ohm,
+       and at most 0.8 mV of the sources' 7.7 to 9.1 mV lies in the strap
+       and vias (design note 18).
    * - R15
      - Code 000 with the extracted array. S21 is -27.9 dB against about
        -64 dB on the schematic, because d runs over every x strip and
@@ -177,7 +180,9 @@ severity, the fix and the test or run that covers it.
        contacts sit at opposite ends of the cascode strips, and the cascode
        gate trunks run over a grounded plane.
      - ``mute_isolation`` row (gain bench, code 000, at most -40 dB) at
-       every corner, and the model's fitted feedthrough of code 000.
+       every corner, the model's fitted feedthrough of code 000, and code
+       000 with resistance extracted in ``make record-rc`` (-48.9 dB at
+       tt, after the tap row strap of design note 25).
    * - R16
      - The driver's gain is read from the whole circuit at the power stage
        gate, so the product of the two block gains is the whole circuit's

@@ -133,6 +133,17 @@ at ss_cold over 100 mismatch samples is in `doc/records/mismatch_ss_cold.txt`
 (`make mismatch-ss_cold`). Each record names its own run and says whether
 the array was extracted.
 
+`make record-rc` runs the array bench at tt, ss_hot and ff_cold, the gain
+bench at tt and ss_lowrc_hot and the power bench at tt once more with the
+drawn array extracted with its wire resistance, and writes both sets of
+figures to `doc/records/rc_extraction.txt`. The array's gain falls by 1.05
+to 1.44 dB and top-mode S21 by 1.06 to 1.24 dB, against 0.3 dB and 0.5 dB
+allowed, and those misses stay in the record. The 1-dB point at tt falls by
+0.50 dB, within its 0.5 dB. Most of the loss lies in
+Magic's 185 ohm for each n-diffusion contact rather than in the wiring
+(section 5.5 of the datasheet). Code 000 holds -48.9 dB at tt with
+resistance.
+
 ## 4. Real-number model
 
 `model/step_pa_model.sv` models the amplifier for chip simulations: the
