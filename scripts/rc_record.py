@@ -8,7 +8,7 @@ import os
 import re
 import sys
 
-from crossings import CrossingError, columns, read_run, read_toml
+from crossings import CrossingError, columns, read_chain, read_run
 
 # Configuration, bench, corner, figure and the largest allowed difference
 # between the resistance and the capacitance-only extraction
@@ -75,11 +75,9 @@ def rc_config_text(text, kind):
 
 
 def write_config(source, target):
-    data = read_toml(source)
-    includes = data.get("include", [])
-    kinds = [data.get("kind")] + [read_toml(name).get("kind")
-                                  for name in ([includes] if isinstance(includes, str) else includes)]
-    kind = next((value for value in kinds if value), None)
+    files = read_chain(source)
+    data = files[-1][1]
+    kind = next((item.get("kind") for _, item in reversed(files) if item.get("kind")), None)
     if kind is None:
         raise CrossingError("%s names no kind" % source)
     with open(source) as handle:
