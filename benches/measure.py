@@ -290,17 +290,22 @@ PIN_CURRENTS = ["idd", "idrv", "ipa", "iref", "ienable", "igain0", "igain1", "ig
 STANDBY_CODES = (7, 0)
 
 
+def standby_mean(table, name):
+    """Mean of one column over the standby window."""
+    time = table["scale"]
+    mask = (time >= STANDBY_SPAN[0]) & (time <= STANDBY_SPAN[1])
+    if np.count_nonzero(mask) < 2:
+        raise MeasureError("no samples in the standby window")
+    return float(np.mean(table[name][mask]))
+
+
 def standby_current(table):
     """Mean over the standby window of the current of every pin.
 
     Each pin counts by its magnitude, so a pin that returns current cannot
     cancel one that draws it.
     """
-    time = table["scale"]
-    mask = (time >= STANDBY_SPAN[0]) & (time <= STANDBY_SPAN[1])
-    if np.count_nonzero(mask) < 2:
-        raise MeasureError("no samples in the standby window")
-    return sum(abs(float(np.mean(table[pin][mask]))) for pin in PIN_CURRENTS)
+    return sum(abs(standby_mean(table, pin)) for pin in PIN_CURRENTS)
 
 
 def measure_wake(folder):
@@ -333,9 +338,7 @@ def measure_standby_float(folder):
                            PIN_CURRENTS + ["vgain0"])
         figures["standby_%s_ua" % run] = 1e6 * standby_current(table)
         if run == "open":
-            time = table["scale"]
-            mask = (time >= STANDBY_SPAN[0]) & (time <= STANDBY_SPAN[1])
-            figures["open_pin_v"] = float(np.mean(table["vgain0"][mask]))
+            figures["open_pin_v"] = standby_mean(table, "vgain0")
     figures["open_extra_ua"] = figures["standby_open_ua"] - figures["standby_low_ua"]
     return figures
 
