@@ -20,7 +20,7 @@ CODE_CHANGE_RUN  = build/code_change/spec/code_change/ss_cold
 PLOT_LANES       = plots-tt plots-ss
 
 .PHONY: all views layout layout-png typical test check signoff record-power-ss_hot \
-	record-stability-extracted crossings $(CROSSING_BENCHES:%=crossings-%) mismatch-ss_cold \
+	record-stability-extracted record-harmonic-network crossings $(CROSSING_BENCHES:%=crossings-%) mismatch-ss_cold \
 	record-standby-float record-rc record-rc-c record-rc-rc record-code-change record-model $(MODEL_CORNERS:%=record-model-%) plots $(PLOT_LANES) clean
 .DELETE_ON_ERROR:
 
@@ -214,6 +214,22 @@ record-code-change: views layout
 	} > doc/records/code_change_ss_cold.txt; \
 	test $$status -eq 0
 	test $$(grep -cE '^via(000|111)_' doc/records/code_change_ss_cold.txt) -eq 18
+
+# Output harmonic network: the linear deck at a typical, a high and a low
+# capacitor corner, and the power bench at tt beside the previous network's
+# figures. A failed run is left for the record, which names it and then
+# fails the target.
+HARMONIC_CORNERS = tt ss_hot ff_cold
+
+record-harmonic-network: views layout
+	rm -rf build/harmonic
+	mkdir -p build/harmonic doc/records
+	@for corner in $(HARMONIC_CORNERS); do \
+		$(call sim_run,$(RECORD_CONFIG),harmonic_network,$$corner,build/harmonic/harmonic_network.$$corner); \
+	done
+	@$(call sim_run,$(CONFIG),power,tt,build/harmonic/power.tt)
+	python3 scripts/harmonic_record.py --config $(RECORD_CONFIG) --runs build/harmonic \
+		--before mk/harmonic_before.toml --out doc/records/harmonic_network.txt $(HARMONIC_CORNERS)
 
 # Model bench at every corner of the configuration, three corners at a time.
 # It runs the transistor power sweep itself. A failed run is left for the

@@ -118,6 +118,27 @@ def fundamental(time, value, frequency=F0):
     return math.hypot(in_phase, quadrature)
 
 
+def harmonics_dbc(time, value, orders=(2, 3), frequency=F0):
+    """Level of each harmonic against the fundamental, in dBc.
+
+    The record is cut to whole cycles of the fundamental, so no harmonic
+    picks up leakage from it.
+    """
+    grid, sample = whole_cycles(time, value, frequency)
+    phase = 2.0 * np.pi * frequency * grid
+
+    def amplitude(order):
+        return abs(2.0 * np.mean(sample * np.exp(-1j * order * phase)))
+
+    carrier = amplitude(1)
+    if carrier <= 0:
+        raise MeasureError("no output signal")
+    levels = {}
+    for order in orders:
+        levels[order] = 20.0 * math.log10(max(amplitude(order), 1e-30) / carrier)
+    return levels
+
+
 def window_mean(time, value, frequency=F0):
     """Mean over whole cycles at the record's end."""
     return float(np.mean(whole_cycles(time, value, frequency)[1]))
@@ -422,11 +443,13 @@ def compression_point(levels, pout_dbm):
     return p1db, small_signal
 
 
-def power_figures(levels, pout_dbm, pin_w, idd_a, vdd, swing_v, s21_db=None):
+def power_figures(levels, pout_dbm, pin_w, idd_a, vdd, swing_v, s21_db=None,
+                  harmonics=None):
     """Supply current at 8 dBm, 1-dB point, driver swing there and peak PAE.
 
     With s21_db, the small-signal S21 of the same circuit, the reference
-    gain's error against it is printed.
+    gain's error against it is printed. With harmonics, a list of {order:
+    dBc} for each level, each harmonic is read at 8 dBm out.
     """
     idd_8 = interpolate_at(pout_dbm, idd_a, 8.0)
     if idd_8 is None:
@@ -444,13 +467,20 @@ def power_figures(levels, pout_dbm, pin_w, idd_a, vdd, swing_v, s21_db=None):
     if s21_db is not None:
         figures["s21_db"] = s21_db
         figures["ref_error_db"] = abs(small_signal - s21_db)
+    if harmonics is not None:
+        if len(harmonics) != len(pout_dbm):
+            raise MeasureError("a harmonic level is needed for every output level")
+        for order in (2, 3):
+            figures["h%d_dbc" % order] = interpolate_at(
+                pout_dbm, [level[order] for level in harmonics], 8.0)
     return figures
 
 
 def power_sweep(folder):
-    """Output power (dBm), delivered input power (W), supply current (A) and
-    driver drain swing (V) at each level of POWER_LEVELS."""
-    pout, pin, idd, swing = [], [], [], []
+    """Output power (dBm), delivered input power (W), supply current (A),
+    driver drain swing (V) and harmonics of rf_out ({order: dBc}) at each
+    level of POWER_LEVELS."""
+    pout, pin, idd, swing, harmonics = [], [], [], [], []
     for level in POWER_LEVELS:
         table = read_table(os.path.join(folder, "power_pav%d.dat" % level),
                            ["src", "rf_in", "rf_out", "d", "idd"])
@@ -461,16 +491,17 @@ def power_sweep(folder):
         delivered = (table["src"] - table["rf_in"]) / R0 * table["rf_in"]
         pin.append(window_mean(time, delivered))
         idd.append(window_mean(time, table["idd"]))
-    return pout, pin, idd, swing
+        harmonics.append(harmonics_dbc(time, table["rf_out"]))
+    return pout, pin, idd, swing, harmonics
 
 
 def measure_power(folder, vdd):
-    pout, pin, idd, swing = power_sweep(folder)
+    pout, pin, idd, swing, harmonics = power_sweep(folder)
 
     # Transducer gain from the source voltage, 2 vout / vsrc
     table = read_table(os.path.join(folder, "power_ac.dat"), ["outr", "outi"])
     s21_db = float(db20(2.0 * complex(table["outr"][0], table["outi"][0])))
-    return power_figures(POWER_LEVELS, pout, pin, idd, vdd, swing, s21_db)
+    return power_figures(POWER_LEVELS, pout, pin, idd, vdd, swing, s21_db, harmonics)
 
 
 # Edge of benches/code_change.sp

@@ -68,8 +68,10 @@ The blocks are listed below.
        480 um instances, stack gate on 4.4 kohm and 1.8 pF
      - schematic
    * - output_match
-     - 2.6 nH choke, 2.64 pF series MIM capacitor and 3.9 nH shunt coil,
-       an L section from 50 ohm to 27.7 ohm at the drain
+     - 2.6 nH choke, a 4.8 GHz trap of 0.87 nH and 1.28 pF at the drain, a
+       10 pF DC block, and a low-pass section of a 2.9 nH series coil and a
+       2.0 pF shunt MIM capacitor that takes 50 ohm to 28 ohm at the drain,
+       with an 8.8 nH shunt coil as the DC path of rf_out
      - schematic, coils off core
    * - bias_gen
      - reference switch, nmos and pmos mirrors, power stage replica, vpark
@@ -853,8 +855,9 @@ amplifier with digital gain control in 0.13 um CMOS (chapter 3, section
        50 mA of peak current into 27.7 ohm at 1.62 V.
    * - Output network
      - found by load pull, 2.9 nH and 2.8 pF (its section 3.1)
-     - an L section from 50 ohm to 27.7 ohm at the drain, with coils of
-       Q = 10 off the drawn core, sized for the swing at 1.62 V.
+     - a low-pass section from 50 ohm to 28 ohm at the drain with a trap at
+       4.8 GHz, with coils of Q = 10 off the drawn core, sized for the swing
+       at 1.62 V and for harmonics under -30 dBc at 8 dBm.
    * - Model
      - none
      - real-number model fitted at every corner for chip simulations.

@@ -413,3 +413,41 @@ resistance it gained 0.39 dB at tt, and the array bench with resistance
 gives 11.60 dB at tt against 11.20 dB before and 12.83 dB with capacitance
 only. The bottom tap row is crossed by the gate spines on metal1 and stays
 an li strip, and tying it too moved the mute by less than 0.1 dB.
+
+26. Drain loss of the harmonic deck
+===================================
+
+The first linear deck of the output network modelled the power stage's
+drain as 1.14 pF beside a fixed 336 ohm, the values of an AC of
+power_stage alone at 2.44 GHz. It gave 6.7 dB of third-harmonic rejection at
+tt against 11.7 dB from a hand calculation of the same network. The stage's
+drain conductance rises with frequency (2.98, 6.72 and 11.59 mS at f0, 2f0
+and 3f0 in the same AC), and the trap's coil resonates with the drain
+capacitance near 6.9 GHz, so the fixed resistance left that resonance too
+sharp at 3f0. The deck now models the drain as 0.64 pF and 526 ohm beside
+0.5 pF in series with 18.3 ohm, which follows the AC within 3 % in
+capacitance and reads the conductance up to 13 % low at 2f0 and 3f0, on
+the safe side. The deck now reads 11.7 dB at tt.
+
+27. Choke sized into its own drop
+=================================
+
+A search over the network's values with the drain load held at 28 ohm
+first chose a 9.3 nH choke, which raised the fundamental through the
+choke's higher parallel resistance. A coil is modelled with the series
+resistance of Q = 10 at 2.44 GHz, so that choke would carry 14 ohm in the
+power stage's DC path and drop about 0.35 V at 25 mA, which the linear
+deck cannot see. The choke was held at 2.6 nH (3.99 ohm, 0.1 V at 25 mA),
+and the trap and the low-pass section were sized around it.
+
+28. Stability at 10 GHz behind a low-pass output
+================================================
+
+With the low-pass section the least Rollett mu moved from 0.1 GHz
+(1.21) to 10 GHz, where it is 1.0021 at tt and 1.0015 at ss_cold, the same
+in every code (stability bench). Above 4 GHz rf_out sees the 2 pF shunt MIM
+and the blocked series coil, so |S22| is 0.998, and mu is close to 1/|S22|
+because S21 is under -45 dB there. The output network is passive, so
+|S22| stays below 1 and mu above 1 at every corner. No loss was added at
+rf_out, because a series resistor of 0.5 ohm in the shunt MIM would buy
+0.02 of mu for about 0.1 dB of S21.

@@ -14,7 +14,10 @@ specification and the plan, and it was fixed before any block was drawn. A
 second reading of the plan and the specification added R8, and a reading of
 the re-sized power stage and the drawn array added R9 to R12. A reading of
 the signed-off design added R13 to R18, and a reading of the plan's repairs
-added R22. The table below keeps each finding with its failing case, its
+added R22. A reading of the repaired design added R24 to R31, and a reading
+of the plan for its harmonics, strip vias and model added R32 to R38. The
+findings on the model (R28 to R31 and R35 to R38) are not yet mended and
+are left out of the table. The table below keeps each finding with its failing case, its
 severity, the fix and the test or run that covers it.
 
 .. list-table::
@@ -226,6 +229,52 @@ severity, the fix and the test or run that covers it.
      - The power stage's gain against drive is a table from its block
        sweep, interpolated.
      - ``model_p1db_error`` row at every corner (model bench).
+   * - R24
+     - Top mode, 8 dBm out. The high-pass output section traps nothing, so
+       the second harmonic is -12.1 dBc at tt, -13.7 dBc at ff_hot and
+       -12.8 dBc at ff_cold, and the third -27.5 to -32.0 dBc (drive
+       bench), in bands where a radio's spurious limit is near -41 dBm.
+     - high
+     - Output network with a 2f0 trap at the drain and a low-pass section
+       (series coil, shunt MIM at rf_out) behind a 10 pF DC block. The
+       power bench prints both harmonics at 8 dBm out.
+     - ``h2_output`` and ``h3_output`` rows (at most -30 dBc) at every
+       corner and the kept crossing, the datasheet's harmonic table, and
+       ``tests/test_measure.py`` for the harmonic reading.
+   * - R32
+     - A lone trap at 4.88 GHz with the kit's MIM spread of about 12 %
+       keeps only 14 to 17 dB of the 19 dB of second-harmonic rejection
+       needed at the capacitor corners.
+     - high
+     - Network sized before any transistor run from a linear deck of drain
+       current to rf_out at f0, 2f0 and 3f0, with the kit's MIMs at each
+       capacitor corner and the trap's coil at Q = 10 at 4.88 GHz. The trap
+       coil is kept small (0.87 nH), so detuning moves its impedance little,
+       and the low-pass section shares the work.
+     - ``make record-harmonic-network``
+       (``doc/records/harmonic_network.txt``, at least 24 dB at every
+       capacitor corner) and the ``h2_output`` row at every corner.
+   * - R33
+     - Above 4.88 GHz a drain trap is inductive and resonates with the
+       drain capacitance near 6.8 GHz, which raises the third harmonic by
+       6 to 8 dB.
+     - high
+     - The series coil between the drain and rf_out and the shunt MIM at
+       rf_out attenuate 3f0 whatever the drain does. The linear deck models
+       the drain's loss as it rises with frequency, because a fixed drain
+       resistance read the third-harmonic rejection 5 dB low (design note
+       26).
+     - ``h3_output`` row at every corner, the record's third-harmonic
+       column, and the ``stability`` row from 0.1 to 10 GHz.
+   * - R34
+     - A trap alone pulls the choke from 2.6 nH to 1.4 nH and costs 0.65
+       to 0.8 dB of S21, over the 0.5 dB budgeted.
+     - medium
+     - 1.2 dB at tt budgeted for the whole network. The choke stays at
+       2.6 nH, because the low-pass section's input is inductive enough to
+       take up the trap's 1.7 pF at 2.44 GHz.
+     - The record's before-and-after table at tt, the ``s21_top_crossing``
+       and ``p1db_transistors`` rows, and the ``supply_current`` row.
 
 2. Architecture changes
 =======================

@@ -406,7 +406,7 @@ def transistor_p1db(folder):
     sweep = os.path.join(folder, TRANSISTOR_SWEEP)
     os.makedirs(sweep, exist_ok=True)
     simulate(os.path.join(ROOT, "benches", "power.sp"), sweep)
-    pout, _, _, _ = power_sweep(sweep)
+    pout = power_sweep(sweep)[0]
     p1db, _ = compression_point(POWER_LEVELS, pout)
     return p1db
 

@@ -224,6 +224,46 @@ class PowerTest(unittest.TestCase):
         with self.assertRaises(measure.MeasureError):
             measure.power_figures(levels, pout, flat, [0.02] * len(levels), 1.8, flat)
 
+    def test_harmonics_of_known_waveform(self):
+        time = np.linspace(0.0, 20 / F0, 4001)
+        phase = 2 * np.pi * F0 * time
+        value = 0.8 + np.sin(phase + 0.3) + 0.01 * np.sin(2 * phase + 1.0) \
+            + 0.1 * np.cos(3 * phase)
+        levels = measure.harmonics_dbc(time, value)
+        self.assertAlmostEqual(levels[2], -40.0, delta=0.05)
+        self.assertAlmostEqual(levels[3], -20.0, delta=0.05)
+
+    def test_harmonics_swapped(self):
+        time = np.linspace(0.0, 20 / F0, 4001)
+        phase = 2 * np.pi * F0 * time
+        value = np.sin(phase) + 0.1 * np.sin(2 * phase) + 0.01 * np.sin(3 * phase)
+        levels = measure.harmonics_dbc(time, value)
+        self.assertAlmostEqual(levels[2], -20.0, delta=0.05)
+        self.assertAlmostEqual(levels[3], -40.0, delta=0.05)
+
+    def test_harmonics_read_at_8dbm(self):
+        levels, pout, pin, idd, swing = self.sweep()
+        harmonics = [{2: -50.0, 3: -60.0}, {2: -45.0, 3: -55.0}, {2: -40.0, 3: -50.0},
+                     {2: -31.0, 3: -41.0}, {2: -25.0, 3: -30.0}, {2: -20.0, 3: -28.0}]
+        figures = measure.power_figures(levels, pout, pin, idd, 1.8, swing,
+                                        harmonics=harmonics)
+        # 8 dBm lies 3/4.5 of the way from 5 to 9.5 dBm
+        self.assertAlmostEqual(figures["h2_dbc"], -40 + 9 * 3 / 4.5, places=9)
+        self.assertAlmostEqual(figures["h3_dbc"], -50 + 9 * 3 / 4.5, places=9)
+
+    def test_harmonics_short_of_8dbm_fail(self):
+        levels, pout, pin, idd, swing = self.sweep()
+        harmonics = [{2: -40.0, 3: -50.0}] * len(levels)
+        with self.assertRaises(measure.MeasureError):
+            measure.power_figures(levels, [p - 6 for p in pout], pin, idd, 1.8, swing,
+                                  harmonics=harmonics)
+
+    def test_harmonics_missing_level_fail(self):
+        levels, pout, pin, idd, swing = self.sweep()
+        with self.assertRaises(measure.MeasureError):
+            measure.power_figures(levels, pout, pin, idd, 1.8, swing,
+                                  harmonics=[{2: -40.0, 3: -50.0}] * (len(levels) - 1))
+
     def test_reference_error_has_no_sign(self):
         levels, pout, pin, idd, swing = self.sweep()
         high = measure.power_figures(levels, pout, pin, idd, 1.8, swing, s21_db=20.3)
@@ -391,6 +431,46 @@ class FileTest(unittest.TestCase):
         status, _, err = self.run_main("gain")
         self.assertEqual(status, 1)
         self.assertIn("column s11r missing", err)
+
+    def write_power(self):
+        """A power sweep of 20 dB gain into a soft knee, with the second
+        harmonic at -40 dBc and the third at -50 dBc at every level."""
+        levels = measure.POWER_LEVELS
+        pout, _ = rapp_sweep(levels, 20.0, 12.0, 2.0)
+        time = np.linspace(0.0, 8e-9, 2001)
+        phase = 2 * np.pi * F0 * time
+        for level, out in zip(levels, pout):
+            source = math.sqrt(8 * 50 * 1e-3 * 10 ** (level / 10))
+            carrier = math.sqrt(2 * 50 * 1e-3 * 10 ** (out / 10))
+            output = carrier * (np.sin(phase) + 0.01 * np.sin(2 * phase)
+                                + 10 ** (-50 / 20) * np.sin(3 * phase))
+            write_table(self.work.name, "power_pav%d.dat" % level,
+                        {"time": time, "src": source * np.sin(phase),
+                         "rf_in": 0.5 * source * np.sin(phase), "rf_out": output,
+                         "d": 0.1 * np.sin(phase), "idd": np.full_like(time, 0.02)})
+        write_table(self.work.name, "power_ac.dat",
+                    {"frequency": [F0], "outr": [5.0], "outi": [0.0]})
+
+    def test_power_bench_prints_harmonics(self):
+        self.write_power()
+        out, err = io.StringIO(), io.StringIO()
+        with redirect_stdout(out), redirect_stderr(err):
+            status = measure.main(["power", "--dir", self.work.name, "--vdd", "1.8"])
+        self.assertEqual(status, 0, err.getvalue())
+        figures = {name: float(value) for name, value in
+                   (line.split(" = ") for line in out.getvalue().splitlines())}
+        self.assertAlmostEqual(figures["h2_dbc"], -40.0, delta=0.05)
+        self.assertAlmostEqual(figures["h3_dbc"], -50.0, delta=0.05)
+
+    def test_power_bench_missing_level_fails(self):
+        self.write_power()
+        os.remove(os.path.join(self.work.name, "power_pav-6.dat"))
+        out, err = io.StringIO(), io.StringIO()
+        with redirect_stdout(out), redirect_stderr(err):
+            status = measure.main(["power", "--dir", self.work.name, "--vdd", "1.8"])
+        self.assertEqual(status, 1)
+        self.assertEqual(out.getvalue(), "")
+        self.assertIn("power_pav-6.dat", err.getvalue())
 
     def write_wake(self, standby=None):
         """Wake records of codes 7, 1 and 0 with 20 nA into iref while asleep,

@@ -5,45 +5,70 @@ V {}
 S {}
 E {}
 T {------------------------------------------------------------
-output_match    choke and L-section to rf_out
+output_match    choke, 2f0 trap and low-pass section
 ------------------------------------------------------------} -40 -200 0 0 0.4 0.4 {}
 C {ipin.sym} 0 200 0 0 {name=p1 lab=out}
-C {opin.sym} 880 200 0 0 {name=p2 lab=rf_out}
+C {opin.sym} 1120 200 0 0 {name=p2 lab=rf_out}
 C {iopin.sym} 0 0 2 0 {name=p3 lab=vdd_pa}
-C {iopin.sym} 0 400 2 0 {name=p4 lab=vss}
+C {iopin.sym} 0 460 2 0 {name=p4 lab=vss}
 N 0 0 40 0 {lab=vdd_pa}
 C {devices/vdd.sym} 40 0 0 0 {name=l1 lab=vdd_pa global=false}
-N 0 400 40 400 {lab=vss}
-C {devices/gnd.sym} 40 400 0 0 {name=l2 lab=vss global=false}
+N 0 460 40 460 {lab=vss}
+C {devices/gnd.sym} 40 460 0 0 {name=l2 lab=vss global=false}
 C {devices/vdd.sym} 200 30 0 0 {name=l3 lab=vdd_pa global=false}
 C {devices/res.sym} 200 60 2 0 {name=R1 value=3.99 m=1}
 T {choke loss, Q = 10} 240 50 0 0 0.2 0.2 {layer=8}
 N 200 90 200 120 {lab=n1}
 C {devices/lab_wire.sym} 200 105 3 0 {name=l4 sig_type=std_logic lab=n1}
 C {devices/ind.sym} 200 150 2 0 {name=L1 value=2.6n m=1}
-T {off-core choke, resonates
-the drain at 2.44 GHz} 240 130 0 0 0.2 0.2 {layer=8}
+T {off-core choke, resonates the drain
+with the trap's 1.7 pF at 2.44 GHz} 240 130 0 0 0.2 0.2 {layer=8}
 N 0 200 200 200 {lab=out}
 N 200 180 200 200 {lab=out}
 N 200 200 320 200 {lab=out}
-N 320 200 410 200 {lab=out}
-C {devices/capa.sym} 320 230 0 0 {name=Cw1 value=60f m=1}
-C {devices/gnd.sym} 320 260 0 0 {name=l5 lab=vss global=false}
-T {wire load estimate} 290 300 0 0 0.2 0.2 {layer=8}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 440 200 3 0 {name=C1 W=36.3 L=36.3 MF=1 model=cap_mim_m3_1 spiceprefix=X}
-T {2.64 pF series arm,
-50 to 28 ohm} 400 50 0 0 0.2 0.2 {layer=8}
-N 470 200 560 200 {lab=rf_out}
-N 560 200 680 200 {lab=rf_out}
-N 680 200 880 200 {lab=rf_out}
-C {devices/capa.sym} 560 230 0 0 {name=Cw2 value=20f m=1}
-C {devices/gnd.sym} 560 260 0 0 {name=l6 lab=vss global=false}
-T {wire load estimate} 530 300 0 0 0.2 0.2 {layer=8}
-C {devices/ind.sym} 680 230 0 0 {name=L2 value=3.9n m=1}
-T {off-core shunt arm,
-also the DC path of rf_out} 740 215 0 0 0.2 0.2 {layer=8}
-N 680 260 680 290 {lab=n2}
-C {devices/lab_wire.sym} 680 275 3 0 {name=l7 sig_type=std_logic lab=n2}
-C {devices/res.sym} 680 320 0 0 {name=R2 value=5.98 m=1}
-T {shunt coil loss, Q = 10} 740 310 0 0 0.2 0.2 {layer=8}
-C {devices/gnd.sym} 680 350 0 0 {name=l8 lab=vss global=false}
+N 320 200 420 200 {lab=out}
+N 420 200 490 200 {lab=out}
+C {devices/ind.sym} 320 230 0 0 {name=L3 value=0.87n m=1}
+N 320 260 320 290 {lab=n3}
+C {devices/lab_wire.sym} 320 275 3 0 {name=l5 sig_type=std_logic lab=n3}
+C {devices/res.sym} 320 320 0 0 {name=R3 value=2.67 m=1}
+N 320 350 320 380 {lab=n4}
+C {devices/lab_wire.sym} 320 365 3 0 {name=l6 sig_type=std_logic lab=n4}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 320 410 0 0 {name=C2 W=25.1 L=25.1 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+C {devices/gnd.sym} 320 440 0 0 {name=l7 lab=vss global=false}
+T {2f0 trap at the drain, 4.8 GHz,
+small L so the MIM corners
+detune it little; coil Q = 10
+taken at 4.88 GHz} 100 280 0 0 0.2 0.2 {layer=8}
+C {devices/capa.sym} 420 230 0 0 {name=Cw1 value=60f m=1}
+C {devices/gnd.sym} 420 260 0 0 {name=l8 lab=vss global=false}
+T {wire load estimate} 390 300 0 0 0.2 0.2 {layer=8}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 520 200 3 0 {name=C1 W=28.7 L=28.7 MF=6 model=cap_mim_m3_1 spiceprefix=X}
+T {10 pF DC block,
+six 28.7 um plates} 470 100 0 0 0.2 0.2 {layer=8}
+N 550 200 610 200 {lab=n5}
+C {devices/lab_wire.sym} 580 200 0 0 {name=l9 sig_type=std_logic lab=n5}
+C {devices/ind.sym} 640 200 3 0 {name=L4 value=2.9n m=1}
+N 670 200 700 200 {lab=n6}
+C {devices/lab_wire.sym} 685 200 0 0 {name=l10 sig_type=std_logic lab=n6}
+C {devices/res.sym} 730 200 3 0 {name=R4 value=4.45 m=1}
+T {off-core series coil, low-pass
+to 3f0, Q = 10} 600 100 0 0 0.2 0.2 {layer=8}
+N 760 200 820 200 {lab=rf_out}
+N 820 200 900 200 {lab=rf_out}
+N 900 200 980 200 {lab=rf_out}
+N 980 200 1120 200 {lab=rf_out}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 820 230 0 0 {name=C3 W=22.2 L=22.2 MF=2 model=cap_mim_m3_1 spiceprefix=X}
+C {devices/gnd.sym} 820 260 0 0 {name=l11 lab=vss global=false}
+T {2.0 pF shunt,
+50 to 29 ohm} 780 290 0 0 0.2 0.2 {layer=8}
+C {devices/capa.sym} 900 230 0 0 {name=Cw2 value=20f m=1}
+C {devices/gnd.sym} 900 260 0 0 {name=l12 lab=vss global=false}
+T {wire load estimate} 870 340 0 0 0.2 0.2 {layer=8}
+C {devices/ind.sym} 980 230 0 0 {name=L2 value=8.8n m=1}
+N 980 260 980 290 {lab=n2}
+C {devices/lab_wire.sym} 980 275 3 0 {name=l13 sig_type=std_logic lab=n2}
+C {devices/res.sym} 980 320 0 0 {name=R2 value=13.49 m=1}
+C {devices/gnd.sym} 980 350 0 0 {name=l14 lab=vss global=false}
+T {off-core shunt coil, DC path of
+rf_out, its loss holds mu at 0.1 GHz} 1020 240 0 0 0.2 0.2 {layer=8}
