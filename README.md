@@ -35,7 +35,7 @@ The signal path and its controls are shown below.
 | driver_array | `xschem/driver_array.sch`, drawn in `layout/driver_array.tcl` | six unit cascode pairs in segments of 1, 2 and 3, with per-segment coupling, switched bias branch, replica of two unit fingers in the row, cascode gate inverter and source park clamp | yes, Magic |
 | interstage_match | `xschem/interstage_match.sch` | load coil, damping resistor, 6.4 pF coupling MIM capacitor, 2 kohm gate feed from vb_ps with a 2 pF decoupling capacitor | no, coil off core |
 | power_stage | `xschem/power_stage.sch` | 960 um common-source device (2 x 480 um) under a 1920 um cascode (4 x 480 um), stack gate resistor and 1.8 pF capacitor | no |
-| output_match | `xschem/output_match.sch` | choke, series MIM capacitor and shunt coil, an L section from 50 ohm to 27.7 ohm at the drain | no, coils off core |
+| output_match | `xschem/output_match.sch` | choke, 4.8 GHz trap at the drain, 10 pF DC block, low-pass section of a series coil and a shunt MIM capacitor from 50 ohm to 28 ohm at the drain, shunt coil as the DC path of rf_out | no, coils off core |
 | step_pa | `spice/step_pa.spice` | top level, with a weak pull-down on the enable | no |
 
 Only driver_array is drawn. It is laid out by one Magic script, and its
