@@ -311,22 +311,22 @@ PIN_CURRENTS = ["idd", "idrv", "ipa", "iref", "ienable", "igain0", "igain1", "ig
 STANDBY_CODES = (7, 0)
 
 
-def standby_mean(table, name):
-    """Mean of one column over the standby window."""
+def span_mean(table, name, span=STANDBY_SPAN):
+    """Mean of one column over a window, by default the standby one."""
     time = table["scale"]
-    mask = (time >= STANDBY_SPAN[0]) & (time <= STANDBY_SPAN[1])
+    mask = (time >= span[0]) & (time <= span[1])
     if np.count_nonzero(mask) < 2:
-        raise MeasureError("no samples in the standby window")
+        raise MeasureError("no samples in the window from %g to %g s" % span)
     return float(np.mean(table[name][mask]))
 
 
-def standby_current(table):
-    """Mean over the standby window of the current of every pin.
+def standby_current(table, span=STANDBY_SPAN):
+    """Mean over a window of the current of every pin.
 
     Each pin counts by its magnitude, so a pin that returns current cannot
     cancel one that draws it.
     """
-    return sum(abs(standby_mean(table, pin)) for pin in PIN_CURRENTS)
+    return sum(abs(span_mean(table, pin, span)) for pin in PIN_CURRENTS)
 
 
 def measure_wake(folder):
@@ -349,18 +349,63 @@ def measure_wake(folder):
 
 
 FLOAT_RUNS = {"low": 0, "high": 1, "open": 2}
+OPERATING_RUNS = {"low": 3, "high": 4, "open": 5}
+OPERATING_SPAN = (300e-9, 395e-9)
+SEGMENT_NODES = ["seg_on0", "seg_on1", "seg_on2"]
+
+
+def open_code(levels, low, high):
+    """Gain code that the decoder's segment outputs hold with the pins open.
+
+    levels, low and high are the seg_on voltages of the open run and of the
+    runs with the pins driven low and high. Each output must lie within a
+    tenth of that span of one of the driven levels.
+    """
+    code = 0
+    for bit, (level, zero, one) in enumerate(zip(levels, low, high)):
+        span = one - zero
+        if span < 0.5:
+            raise MeasureError("seg_on%d moves only %.3g V between the driven runs" % (bit, span))
+        if abs(level - one) <= 0.1 * span:
+            code |= 1 << bit
+        elif abs(level - zero) > 0.1 * span:
+            raise MeasureError("seg_on%d sits at %.3g V with the pins open, between %.3g and %.3g V"
+                               % (bit, level, zero, one))
+    return code
 
 
 def measure_standby_float(folder):
-    """Standby over every pin with the gain pins low, high and open."""
+    """Every pin's current with the gain pins low, high and open.
+
+    The enable is low in the standby runs and high in the operating ones.
+    An open pin's operating current is compared with the driven run that
+    holds the same code.
+    """
     figures = {}
     for run, index in FLOAT_RUNS.items():
         table = read_table(os.path.join(folder, "standby_run%d.dat" % index),
                            PIN_CURRENTS + ["vgain0"])
         figures["standby_%s_ua" % run] = 1e6 * standby_current(table)
         if run == "open":
-            figures["open_pin_v"] = standby_mean(table, "vgain0")
+            figures["open_pin_v"] = span_mean(table, "vgain0")
     figures["open_extra_ua"] = figures["standby_open_ua"] - figures["standby_low_ua"]
+
+    # Enable high
+    segments = {}
+    for run, index in OPERATING_RUNS.items():
+        table = read_table(os.path.join(folder, "standby_run%d.dat" % index),
+                           PIN_CURRENTS + ["vgain0"] + SEGMENT_NODES)
+        figures["operating_%s_ma" % run] = 1e3 * standby_current(table, OPERATING_SPAN)
+        segments[run] = [span_mean(table, node, OPERATING_SPAN) for node in SEGMENT_NODES]
+        if run == "open":
+            figures["operating_open_pin_v"] = span_mean(table, "vgain0", OPERATING_SPAN)
+    code = open_code(segments["open"], segments["low"], segments["high"])
+    driven = {0: "low", 7: "high"}.get(code)
+    if driven is None:
+        raise MeasureError("the open pins read code %d, which no driven run holds" % code)
+    figures["operating_open_code"] = float(code)
+    figures["operating_open_extra_ua"] = 1e3 * (figures["operating_open_ma"]
+                                                - figures["operating_%s_ma" % driven])
     return figures
 
 

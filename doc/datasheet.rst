@@ -123,12 +123,12 @@ voltage, 1.62 to 1.98 V.
      - high to operate, low to sleep, weak pull-down
    * - gain0, gain1, gain2
      - input
-     - gain code weighing 1, 2 and 3 units
+     - gain code weighing 1, 2 and 3 units, no pull-down
 
 A floating enable reads as sleep. With the enable low, every device gate and
 the reference are pulled off whatever the gain pins hold. The gain pins have
 no pull-down, so a code held through sleep draws only leakage, and a gain
-pin must not be left open while the amplifier is enabled.
+pin must not be left open while the amplifier is enabled (section 5.3).
 
 4. Modes
 ========
@@ -269,8 +269,11 @@ The table below gives each row of the specification and the project's own
 rows at each corner. Each figure comes from ``signoff run
 signoff/step_pa.toml`` of this revision in CI, one run of each bench at each
 corner with mismatch off, and the bench is named in the first column. The
-source is the whole circuit with the driver array extracted, except the three
-model rows.
+source is the whole circuit with the driver array extracted with
+capacitance only, except the three model rows. These are the sign-off
+figures. The expected silicon figures, with the array's resistance
+extracted as well, are about 1.2 dB lower in gain and are given in section
+5.5.
 
 .. list-table::
    :header-rows: 1
@@ -472,9 +475,44 @@ interstage load at tt, 11.28 dB at ss_hot and 14.45 dB at ff_cold.
 The standby current is the sum of the currents of every pin (vdd, vdd_drv,
 vdd_pa, iref, enable, the three gain pins and both RF pins, each by its
 magnitude) over 60 to 95 ns with the enable low, with the gain code held at
-111 and at 000 through sleep, and the larger of the two is given. With the
-gain pins left open at mid supply the figure rises by 0.04 nA at ff_hot
-(``make record-standby-float``, ``doc/records/standby_float.txt``).
+111 and at 000 through sleep, and the larger of the two is given.
+
+Open gain pins are covered by ``make record-standby-float``
+(``doc/records/standby_float.txt``), one run of ``signoff sim
+mk/records.toml standby_float --corner ff_hot --samples 0`` with the driver
+array extracted. It sums the same pin currents with the gain pins driven
+low, driven high and open, first with the enable low and then with the
+enable high. An open pin is fed from mid supply through 1e15 ohm. The
+record's figures are given below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 18 18 18 18
+
+   * - Enable
+     - Pins low
+     - Pins high
+     - Pins open
+     - Open pin
+   * - low (standby)
+     - 0.298 uA
+     - 0.298 uA
+     - 0.298 uA
+     - 0.99 V
+   * - high (operating)
+     - 12.90 mA
+     - 20.00 mA
+     - 20.05 mA
+     - 0.93 V
+
+With the enable low an open gain pin adds 0.04 nA, and the record target
+fails if it adds more than 0.1 uA. With the enable high the open pins
+settle at 0.93 V after the enable edge, the decoder reads them as code 111,
+and the amplifier draws 45 uA more than with code 111 driven. The gain pins
+reach only the decoder, whose segment outputs stay at the rails, so the
+extra current flows in its input gates held between their thresholds. An open pin's level
+and code depend on its leakage, so every gain pin must be driven while the
+amplifier is enabled.
 
 5.4 Model against transistors
 -----------------------------
@@ -523,23 +561,27 @@ from gain differences of 0.04 to 0.06 dB near the 1-dB point, where the
 fast corners compress slowly with drive. The transistor figure is read from input
 steps of 1 dB and the model's from steps of 0.01 dB.
 
-5.5 Drawn array with wire resistance
-------------------------------------
+5.5 Expected silicon figures with resistance
+--------------------------------------------
 
 Sign-off extracts the drawn array with capacitance only, so the wiring that
 carries bias or supply current is sized by hand, with its current, width,
 vias and drop beside it in ``layout/driver_array.tcl``. ``make record-rc``
 runs the benches below once with the configurations in ``signoff/`` and
 once with copies that extract the array's resistance as well, and
-``doc/records/rc_extraction.txt`` keeps both. The figures are given below.
+``doc/records/rc_extraction.txt`` keeps both. The figures with resistance
+are the expected silicon figures, and those with capacitance only are the
+sign-off figures of section 5.2. Both are given below, from the record's
+runs of ``signoff sim`` with ``--samples 0`` (driver array extracted, other
+blocks schematic).
 
 .. list-table::
    :header-rows: 1
    :widths: 40 15 15 15 15
 
    * - Figure (bench, corner)
-     - C only
-     - With R
+     - Sign-off, C only
+     - Expected silicon, with R
      - Difference
      - Allowed
    * - Array gain (array, tt), dB
@@ -578,14 +620,17 @@ once with copies that extract the array's resistance as well, and
      - 
      - 
 
-The 1-dB point stays within its allowance, but every gain figure loses more
-with resistance than it is allowed, and those misses stay in the record. At tt the input devices' sources sit 7.7 to 9.1
-mV above the vss port, and at most 0.8 mV of that lies in the strap and its
-vias. The rest lies in Magic's resistance of 185 ohm for each n-diffusion
-contact, which the capacitance extraction and the device models leave out
-(design note 18). With resistance the top mode keeps 16.02 dB at
-ss_lowrc_hot, above the 15 dB of the crossing row and the 12 dB of the
-specification, and code 000 keeps -48.9 dB at tt.
+Most of the loss lies in the diffusion contacts rather than the wiring. At
+tt the input devices' sources sit 7.7 to 9.1 mV above the vss port, and at
+most 0.8 mV of that lies in the strap and its vias. The rest is the kit's
+contact resistance of 185 ohm for each cut on n diffusion, and every input
+strip already carries the six cuts that fit along it (design note 18).
+Silicon will show this loss, so the array's gain and the top-mode S21 are
+expected about 1.2 dB below the sign-off figures. The 1-dB point stays
+within its allowance, but every gain figure loses more than it is allowed,
+and those misses stay in the record. With resistance the top mode keeps
+16.02 dB at ss_lowrc_hot, above the 15 dB of the crossing row and the 12 dB
+of the specification, and code 000 keeps -48.9 dB at tt.
 
 6. Typical curves
 =================

@@ -145,7 +145,9 @@ series, a 3.9 nH shunt coil at rf_out, a 2.6 nH choke). With the stack
 gate capacitor of the first cut this reached only 7.0 dBm at ss_hot,
 because the stack gate followed the drain and the mid node swung 0.28 V,
 taking the bottom device into triode at the current peak. The stack gate
-now sits near RF ground (1.8 pF), the top device is twice the bottom one
+now has 1.8 pF to vss, which holds its swing to 0.25 to 0.29 of the drain
+swing at 8 dBm out (drive bench at ss_hot, tt and ff_cold, schematic power
+stage), the top device is twice the bottom one
 (4 x 480 um over 2 x 480 um) so its gate-source voltage moves less, and the
 class-AB bias is lower (90 uA in the power replica, 9.5 mA quiescent at
 ss_hot). The attempts are in ``doc/records/compression_attempts.txt``.
@@ -223,7 +225,8 @@ model's 1-dB point at ss_hot from 11.50 dBm to 3.82 dBm (the fault's run in
 ``signoff run signoff/step_pa.toml``).
 
 16. Standby through the gain pins' pull-downs
-======================================
+=============================================
+
 Each gain pin had an always-on pull-down (nfet, L = 8 um, W = 0.42 um,
 gate at vdd), and the wake bench summed only vdd, vdd_drv, vdd_pa and iref.
 A radio that keeps its gain code while the amplifier sleeps drove current
@@ -237,7 +240,7 @@ enable, gain and RF pins, each by its magnitude) with codes 111 and 000
 held, and gives 0.298 uA at ff_hot. With the gain pins left open at mid
 supply the figure rises by 0.04 nA (``make record-standby-float``,
 ``doc/records/standby_float.txt``).
-=======
+
 17. Code 000 leaking through the drawn array
 ============================================
 
@@ -284,10 +287,13 @@ in ``layout/driver_array.tcl``). The same copy now gives 11.20 dB at tt
 against 12.83 dB, 9.71 dB against 11.28 dB at ss_hot and 12.73 dB against
 14.45 dB at ff_cold.
 
-The remaining 1.6 dB is mostly not in the wiring. Magic's resistance
-extraction gives each diffusion contact 185 ohm (n) or 585 ohm (p) per cut
-(``sky130A.tech``), which the capacitance extraction and the device models
-leave out. At the operating point at tt each input finger's source
+The remaining 1.6 dB is mostly not in the wiring but in the diffusion
+contacts. The kit gives each contact cut 185 ohm on n diffusion and 585 ohm
+on p diffusion (``sky130A.tech``), and every input strip already carries the
+six cuts that fit along it, so silicon will show this loss. The
+capacitance extraction leaves it out, and the figures with resistance
+extracted are taken as the expected silicon figures beside the
+capacitance-only sign-off. At the operating point at tt each input finger's source
 diffusion sits 7.7 to 9.1 mV above the port, of which at most 0.8 mV is in
 the strap and its vias. Setting one net's resistors to 1 mohm in the
 extracted netlist raises the gain by 0.87 dB for vss, 0.32 dB for x, 0.30
@@ -313,8 +319,7 @@ missing. The slot devices are now drawn by the script and have no
 instance names.
 
 20. Model supply current summed at one bit
-===================================
-
+==========================================
 
 The model added the three segment states as comparison results inside a
 real product. Each comparison is one bit wide, and IEEE 1800 sizes their
@@ -373,7 +378,7 @@ The mode's gain was chosen in an ``always @*`` block on ``units``. With
 code 000 held from power-up, ``units`` never changed, the block never ran,
 and the feedthrough gain stayed at zero (logic bench). The gain and
 current of the mode are now functions called in the blocks that use them.
-=======
+
 25. Code 000 leaking through the cascodes' body
 ===============================================
 
@@ -392,10 +397,12 @@ every node of the top tap row to the port in the netlist gave -48.7 dB.
 The top tap row now carries metal1 over its whole length, with contacts
 along it, and every slot's three input vss strips rise to it on metal1. It
 carries no DC current. The body terminal now sees 77 ohm to the port, most
-of it in Magic's tap contacts, and sits at 2.8 mV with 0.54 mV on d. The
+of it in the tap contacts, and sits at 2.8 mV with 0.54 mV on d. The
 figures below come from the gain bench (``signoff sim`` at each corner,
-``--samples 0``) with ``signoff/step_pa.toml`` and with the copy that
-``scripts/rc_record.py config`` makes of it.
+``--samples 0``, driver array extracted) with ``signoff/step_pa.toml`` and
+with the copy that ``scripts/rc_record.py config`` makes of it. The C
+columns are the capacitance-only sign-off figures, and the RC columns, with
+the kit's contact resistance, are the expected silicon figures.
 
 ==============  ==========  ==========  ==========  ==========
 Corner          Mute C      Mute RC     Top C       Top RC
@@ -446,8 +453,19 @@ and the trap and the low-pass section were sized around it.
 With the low-pass section the least Rollett mu moved from 0.1 GHz
 (1.21) to 10 GHz, where it is 1.0021 at tt and 1.0015 at ss_cold, the same
 in every code (stability bench). Above 4 GHz rf_out sees the 2 pF shunt MIM
-and the blocked series coil, so |S22| is 0.998, and mu is close to 1/|S22|
+and the blocked series coil, so ``|S22|`` is 0.998, and mu is close to 1/``|S22|``
 because S21 is under -45 dB there. The output network is passive, so
-|S22| stays below 1 and mu above 1 at every corner. No loss was added at
+``|S22|`` stays below 1 and mu above 1 at every corner. No loss was added at
 rf_out, because a series resistor of 0.5 ohm in the shunt MIM would buy
 0.02 of mu for about 0.1 dB of S21.
+
+29. OpenROAD flow stopped by a parallel make
+============================================
+
+With the typical benches run side by side under ``make -j8``, the flow
+bench stopped with no rule for ``2_1_floorplan.sdc`` (``time make`` on a
+fresh clone). The flow script calls the OpenROAD flow through make, which
+took the job count and jobserver of the make that had started signoff.
+The flow's make now runs with ``MAKEFLAGS``, ``MFLAGS`` and ``MAKELEVEL``
+removed from its environment, and the flow bench passes in the same
+parallel ``make``.

@@ -529,30 +529,87 @@ class FileTest(unittest.TestCase):
         self.assertEqual(out, "")
         self.assertIn("column ienable missing", err)
 
-    def write_float(self, extra):
-        time = np.linspace(0, 100e-9, 1001)
-        for index, current in enumerate((2e-7, 3e-7, 2e-7 + extra)):
+    def write_float(self, extra, operating_extra=45e-6, open_segments=(1.8, 1.8, 1.8)):
+        """Standby runs 0 to 2 and operating runs 3 to 5, each pin low,
+        high and open. The operating runs draw 10 mA in code 000 and 20 mA
+        in code 111, and another 1 mA before their window."""
+        time = np.linspace(0, 400e-9, 4001)
+        standby = (2e-7, 3e-7, 2e-7 + extra)
+        operating = (10e-3, 20e-3, 20e-3 + operating_extra)
+        segments = ((0.0,) * 3, (1.8,) * 3, open_segments)
+        for index in range(6):
             columns = {pin: np.zeros_like(time) for pin in measure.PIN_CURRENTS}
-            columns["idd"] = np.full_like(time, current)
-            columns["vgain0"] = np.full_like(time, 0.9 * index / 2)
+            if index < 3:
+                columns["idd"] = np.where(time < 100e-9, standby[index], 5e-3)
+                columns["vgain0"] = np.where(time < 100e-9, 0.9 * index / 2, 0.0)
+                levels = (0.0,) * 3
+            else:
+                columns["idd"] = operating[index - 3] + np.where(time < 300e-9, 1e-3, 0.0)
+                columns["vgain0"] = np.full_like(time, 0.8 * (index - 3) / 2)
+                levels = segments[index - 3]
+            for bit, level in enumerate(levels):
+                columns["seg_on%d" % bit] = np.full_like(time, level)
             write_table(self.work.name, "standby_run%d.dat" % index, dict(time=time, **columns))
 
-    def test_standby_float(self):
-        self.write_float(5e-8)
+    def float_figures(self, *args, **kwargs):
+        self.write_float(*args, **kwargs)
         status, out, err = self.run_main("standby_float")
         self.assertEqual(status, 0, err)
-        figures = {name: float(value) for name, value in
-                   (line.split(" = ") for line in out.splitlines())}
+        return {name: float(value) for name, value in
+                (line.split(" = ") for line in out.splitlines())}
+
+    def test_standby_float(self):
+        figures = self.float_figures(5e-8)
         self.assertAlmostEqual(figures["standby_high_ua"], 0.3, places=6)
         self.assertAlmostEqual(figures["open_extra_ua"], 0.05, places=6)
         self.assertAlmostEqual(figures["open_pin_v"], 0.9, places=6)
 
-    def test_standby_float_missing_run_fails(self):
-        self.write_float(0.0)
-        os.remove(os.path.join(self.work.name, "standby_run2.dat"))
-        status, out, _ = self.run_main("standby_float")
+    def test_operating_open_pin_against_code_111(self):
+        figures = self.float_figures(0.0)
+        self.assertAlmostEqual(figures["operating_low_ma"], 10.0, places=6)
+        self.assertAlmostEqual(figures["operating_high_ma"], 20.0, places=6)
+        self.assertAlmostEqual(figures["operating_open_pin_v"], 0.8, places=6)
+        self.assertEqual(figures["operating_open_code"], 7.0)
+        self.assertAlmostEqual(figures["operating_open_extra_ua"], 45.0, places=3)
+
+    def test_operating_open_pin_against_code_000(self):
+        # the same open run read as code 000 is held against the low run
+        figures = self.float_figures(0.0, -9.99e-3, (0.02, 0.0, 0.05))
+        self.assertEqual(figures["operating_open_code"], 0.0)
+        self.assertAlmostEqual(figures["operating_open_extra_ua"], 10.0, places=3)
+
+    def test_operating_open_pin_mixed_code_fails(self):
+        self.write_float(0.0, open_segments=(1.8, 0.0, 1.8))
+        status, out, err = self.run_main("standby_float")
         self.assertEqual(status, 1)
         self.assertEqual(out, "")
+        self.assertIn("code 5", err)
+
+    def test_operating_open_pin_mid_level_fails(self):
+        self.write_float(0.0, open_segments=(1.8, 0.9, 1.8))
+        status, out, err = self.run_main("standby_float")
+        self.assertEqual(status, 1)
+        self.assertEqual(out, "")
+        self.assertIn("seg_on1 sits at 0.9 V", err)
+
+    def test_standby_float_missing_run_fails(self):
+        for index in (2, 5):
+            self.write_float(0.0)
+            os.remove(os.path.join(self.work.name, "standby_run%d.dat" % index))
+            status, out, _ = self.run_main("standby_float")
+            self.assertEqual(status, 1)
+            self.assertEqual(out, "")
+
+    def test_operating_segment_column_missing_fails(self):
+        self.write_float(0.0)
+        table = measure.read_table(os.path.join(self.work.name, "standby_run4.dat"),
+                                   measure.PIN_CURRENTS + ["vgain0"])
+        write_table(self.work.name, "standby_run4.dat",
+                    dict(time=table["scale"], vgain0=table["vgain0"],
+                         **{pin: table[pin] for pin in measure.PIN_CURRENTS}))
+        status, out, err = self.run_main("standby_float")
+        self.assertEqual(status, 1)
+        self.assertIn("column seg_on0 missing", err)
 
     def write_sweep(self, span=(1e9, 4e9)):
         frequency = np.linspace(span[0], span[1], 301)

@@ -3,6 +3,7 @@
 # ----------------------------------------------------------------------------
 
 import os
+import re
 import sys
 import tempfile
 import tomllib
@@ -135,6 +136,37 @@ class RecordTest(unittest.TestCase):
         _, failures = rc_record.record_text(self.work.name)
         self.assertEqual(len(failures), 1)
         self.assertIn("no figure", failures[0])
+
+
+# The record's figures written back as runs must give the record again
+class CommittedRecordTest(unittest.TestCase):
+
+    RECORD = os.path.join(ROOT, "doc", "records", "rc_extraction.txt")
+
+    def test_generator_reproduces_committed_record(self):
+        with open(self.RECORD) as handle:
+            committed = handle.read()
+        figures = {}
+        for line in committed.splitlines():
+            match = re.match(r"(array|gain|power)\s+(\S+)\s+(\S+)\s+(-?[0-9.]+)\s+(-?[0-9.]+)(\s|$)",
+                             line)
+            if match:
+                figures.setdefault(match.group(1, 2), []).append(
+                    (match.group(3), float(match.group(4)), float(match.group(5))))
+        self.assertEqual(len(figures), len(rc_record.runs()))
+        with tempfile.TemporaryDirectory() as work:
+            for index, extraction in enumerate(rc_record.EXTRACTIONS):
+                os.makedirs(os.path.join(work, extraction))
+                for (bench, corner), rows in figures.items():
+                    base = os.path.join(work, extraction, "%s.%s" % (bench, corner))
+                    text = ", ".join("%s=%.2f" % (row[0], row[1 + index]) for row in rows)
+                    with open(base + ".log", "w") as handle:
+                        handle.write("%s %s: %s\n" % (bench, corner, text))
+                    with open(base + ".status", "w") as handle:
+                        handle.write("0\n")
+            text, failures = rc_record.record_text(work)
+        self.assertEqual(failures, [])
+        self.assertEqual(text, committed)
 
 
 if __name__ == "__main__":

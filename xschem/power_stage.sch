@@ -25,8 +25,11 @@ N 260 -160 380 -160 {lab=sg}
 C {devices/lab_wire.sym} 320 -160 0 0 {name=l3 sig_type=std_logic lab=sg}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 120 -130 0 0 {name=C1 W=30 L=30 MF=1 model=cap_mim_m3_1 spiceprefix=X}
 C {devices/gnd.sym} 120 -100 0 0 {name=l4 lab=vss global=false}
-T {1.8 pF, stack gate
-near RF ground} 80 -60 0 0 0.2 0.2 {layer=8}
+T {1.8 pF from the
+stack gate to vss} 80 -60 0 0 0.2 0.2 {layer=8}
+T {sg swings 0.27 of the drain swing at 8 dBm out
+in mode 6, 0.25 at ss_hot and 0.29 at ff_cold
+(fundamentals from the drive bench at each corner)} -60 -320 0 0 0.2 0.2 {layer=8}
 C {devices/capa.sym} 260 -130 0 0 {name=Cw3 value=10f m=1}
 C {devices/gnd.sym} 260 -100 0 0 {name=l5 lab=vss global=false}
 T {wire load estimate} 230 -60 0 0 0.2 0.2 {layer=8}
@@ -54,7 +57,8 @@ N 1020 -130 1020 -60 {lab=mid}
 C {devices/lab_pin.sym} 940 -160 0 0 {name=l8 sig_type=std_logic lab=sg}
 N 940 -160 980 -160 {lab=sg}
 T {top, 4 x 480 um, twice the bottom,
-mid node follows half the drain swing} 420 -330 0 0 0.2 0.2 {layer=8}
+mid swings 0.46 of the drain at 8 dBm out
+(drive bench at tt, ss_hot and ff_cold)} 420 -340 0 0 0.2 0.2 {layer=8}
 C {devices/capa.sym} 1140 -210 0 0 {name=Cw2 value=60f m=1}
 C {devices/gnd.sym} 1140 -180 0 0 {name=l9 lab=vss global=false}
 T {wire load estimate} 1110 -140 0 0 0.2 0.2 {layer=8}
@@ -81,4 +85,5 @@ C {sky130_fd_pr/nfet3_01v8.sym} 900 60 0 0 {name=M1b L=0.15 W=480 nf=240 body=vs
 N 920 30 920 -60 {lab=mid}
 C {devices/gnd.sym} 920 90 0 0 {name=l13 lab=vss global=false}
 T {bottom, 2 x 480 um, 2 um fingers,
-9 mA class-AB bias} 480 190 0 0 0.2 0.2 {layer=8}
+10.71 mA class-AB bias at tt
+(wake bench at tt, vdd_pa settled in code 111)} 480 190 0 0 0.2 0.2 {layer=8}

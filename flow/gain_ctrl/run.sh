@@ -11,9 +11,11 @@ logs="$work/orfs/logs/sky130hd/gain_ctrl/base"
 
 # Flow
 # make starts in the work folder and WORK_HOME holds every folder of the
-# run, so nothing is written under FLOW_HOME.
-if ! (cd "$work" && make -f "$flow/Makefile" DESIGN_CONFIG="$config" \
-        WORK_HOME="$work/orfs" finish) > "$work/flow.log" 2>&1; then
+# run, so nothing is written under FLOW_HOME. The flow's make drops the
+# flags of any make that called it, because it stops on a missing
+# floorplan rule when it inherits a parallel job count.
+if ! (cd "$work" && env -u MAKEFLAGS -u MFLAGS -u MAKELEVEL make -f "$flow/Makefile" \
+        DESIGN_CONFIG="$config" WORK_HOME="$work/orfs" finish) > "$work/flow.log" 2>&1; then
     tail -n 40 "$work/flow.log"
     echo "flow: the OpenROAD flow of gain_ctrl failed, see $work/flow.log" >&2
     exit 1

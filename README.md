@@ -46,8 +46,9 @@ inductor with a series resistor for a Q of 10 at 2.44 GHz.
 
 Sign-off extracts capacitance only, so the wiring that carries bias or
 supply current is sized by hand, with its current, width, vias and drop in
-a comment beside it in the layout script. `make record-rc` checks the
-drawn array with its wire resistance extracted as well (section 3).
+a comment beside it in the layout script. `make record-rc` runs the
+drawn array with its resistance extracted as well, which gives the expected
+silicon figures (section 3).
 
 ## 2. Pins
 
@@ -63,7 +64,7 @@ The pins of `step_pa` are listed below. Every supply is at the corner's vdd.
 | vss | ground | substrate and every block |
 | iref | input | 20 uA reference current, sourced into the pin |
 | enable | input | high to operate, low to sleep (weak pull-down) |
-| gain0, gain1, gain2 | input | gain code, weighing 1, 2 and 3 units |
+| gain0, gain1, gain2 | input | gain code, weighing 1, 2 and 3 units, no pull-down |
 
 The gain code selects the mode as follows. Code 000 mutes the output while
 the bias and the power stage stay up.
@@ -113,7 +114,10 @@ of `signoff sim signoff/step_pa.toml gain --corner tt --samples 10`,
 limit 0.1 dB). Standby sums the current of every pin (vdd, vdd_drv, vdd_pa,
 iref, enable, the three gain pins and both RF pins, each by its magnitude)
 with the enable low and the gain code held at 111 and at 000 through sleep,
-and reports the larger. With the driver array drawn alone, `signoff run
+and reports the larger. Open gain pins add 0.04 nA to it at ff_hot. With
+the enable high, open gain pins read as code 111 and add 45 uA to the
+20.00 mA of code 111 driven (`make record-standby-float`, ff_hot, array
+extracted). With the driver array drawn alone, `signoff run
 signoff/driver_array.toml` finds no DRC error in Magic's full rules or the
 kit's KLayout deck, matches LVS, and gives an array gain of 12.83 dB at
 tt, 11.28 dB at ss_hot and 14.45 dB at ff_cold (limit 9 dB). Stability on
@@ -133,16 +137,28 @@ at ss_cold over 100 mismatch samples is in `doc/records/mismatch_ss_cold.txt`
 (`make mismatch-ss_cold`). Each record names its own run and says whether
 the array was extracted.
 
-`make record-rc` runs the array bench at tt, ss_hot and ff_cold, the gain
-bench at tt and ss_lowrc_hot and the power bench at tt once more with the
-drawn array extracted with its wire resistance, and writes both sets of
-figures to `doc/records/rc_extraction.txt`. The array's gain falls by 1.05
-to 1.44 dB and top-mode S21 by 1.06 to 1.24 dB, against 0.3 dB and 0.5 dB
-allowed, and those misses stay in the record. The 1-dB point at tt falls by
-0.50 dB, within its 0.5 dB. Most of the loss lies in
-Magic's 185 ohm for each n-diffusion contact rather than in the wiring
-(section 5.5 of the datasheet). Code 000 holds -48.9 dB at tt with
-resistance.
+The table above is the sign-off, with capacitance only. `make record-rc`
+runs the array bench at tt, ss_hot and ff_cold, the gain bench at tt and
+ss_lowrc_hot and the power bench at tt once more with the drawn array
+extracted with its resistance as well, and writes both sets of figures to
+`doc/records/rc_extraction.txt`. The figures with resistance are the
+expected silicon figures, given below from that record.
+
+| Figure (bench, corner) | Sign-off, C only | Expected silicon, with R | Allowed difference |
+|---|---|---|---|
+| Array gain (array, tt), dB | 12.83 | 11.60 | 0.3 |
+| Array gain (array, ss_hot), dB | 11.28 | 10.23 | 0.3 |
+| Array gain (array, ff_cold), dB | 14.45 | 13.01 | 0.3 |
+| S21 top mode (gain, tt), dB | 22.55 | 21.31 | 0.5 |
+| S21 top mode (gain, ss_lowrc_hot), dB | 17.08 | 16.02 | 0.5 |
+| Output 1-dB point (power, tt), dBm | 12.83 | 12.33 | 0.5 |
+| S21 in code 000 (gain, tt), dB | -50.68 | -48.91 | |
+
+Most of the loss is the kit's contact resistance of 185 ohm for each cut on
+n diffusion, not the wiring, and every input strip of the array already
+carries the six cuts that fit, so silicon will show it (section 5.5 of the
+datasheet). The gain figures miss their allowances and those misses stay in
+the record, while the 1-dB point stays within its 0.5 dB.
 
 ## 4. Real-number model
 
@@ -245,15 +261,20 @@ Two commands do the whole set-up on a fresh machine.
 
 ```
 make          # netlists, synthesis, the drawn array and every bench at tt
-make check    # unit tests and the whole sign-off
+make check    # unit tests, documents and the whole sign-off
 ```
 
 `make` writes the netlists to `build/netlist/`, the driver array's Magic
 views and GDS to `build/layout/`, and each bench's figures at tt to
-`build/typical/`. `make check` runs `signoff run` on every configuration
-in `signoff/` (`step_pa.toml`, the amplifier, and `driver_array.toml`, the
-array's DRC, LVS and own row), prints `signoff/pending` and fails on
-SIGNOFF FAIL or ERROR of any of them.
+`build/typical/BENCH.txt`. Every bench at tt is a target of its own, and
+make runs one job a core (from `nproc`) unless `-j` is given, so the eight
+benches run side by side and the model bench sets the pace. `time make` on
+a fresh clone took 4 min 42 s on 8 cores, with the machine shared by other
+work. `make test` runs the unit tests and renders every document under
+`doc/` with docutils, failing on any warning. `make check` runs `signoff
+run` on every configuration in `signoff/` (`step_pa.toml`, the amplifier,
+and `driver_array.toml`, the array's DRC, LVS and own row), prints
+`signoff/pending` and fails on SIGNOFF FAIL or ERROR of any of them.
 
 The targets below run sweeps that are too long for CI and write their
 results to `doc/records/`, failures included.
@@ -265,8 +286,8 @@ results to `doc/records/`, failures included.
 | `make record-power-ss_hot` | power bench at ss_hot | `power_ss_hot.txt` |
 | `make record-stability-extracted` | stability bench at tt on the extracted array | `stability_extracted.txt` |
 | `make layout-png` | picture of the drawn array | `doc/driver_array_layout.png` |
-| `make record-rc` | array, gain and power benches with the drawn array extracted with and without wire resistance | `rc_extraction.txt` |
-| `make record-standby-float` | standby over every pin at ff_hot with the gain pins low, high and open | `standby_float.txt` |
+| `make record-rc` | array, gain and power benches with the drawn array extracted with capacitance only and with resistance as well (expected silicon) | `rc_extraction.txt` |
+| `make record-standby-float` | every pin's current at ff_hot with the gain pins low, high and open, the enable low and then high | `standby_float.txt` |
 | `make record-model` | model bench, with its transistor power sweep, at every corner, and each corner's fitted model parameters into `model/params/` | `model_vs_transistors.txt` |
 | `make record-code-change` | code change 011 to 100 with 1 ns of skew at ss_cold, both orders | `code_change_ss_cold.txt` |
 | `make plots` | S21 sweep at tt, power and model benches at tt and ss_hot, wake bench at tt and ss_cold | PNG plots in `doc/` |
@@ -277,9 +298,10 @@ only through these targets and never in `signoff run`.
 
 The project needs the sign-off command `signoff`, ngspice 45, xschem,
 Yosys, Magic, Netgen, KLayout with its Python module, Icarus Verilog,
-OpenROAD with its flow under `$FLOW_HOME`, Python 3 with NumPy (and
-Matplotlib for `make plots`) and the SKY130 PDK under `$PDK_ROOT`. The last
-line of a sign-off run is its verdict, and only SIGNOFF PASS is signed off.
+OpenROAD with its flow under `$FLOW_HOME`, Python 3 with NumPy and
+docutils (and Matplotlib for `make plots`) and the SKY130 PDK under
+`$PDK_ROOT`. The last line of a sign-off run is its verdict, and only
+SIGNOFF PASS is signed off.
 SIGNOFF OPEN means that everything that failed stands in `signoff/pending`
 with its reason.
 
