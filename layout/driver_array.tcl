@@ -99,6 +99,13 @@ proc reach {name k x} { lappend ::reach($name$k) $x }
 # Array row
 # ============================================================================
 
+# Two or more via1 cuts on a strip, the cut area from y1 to y2, with the
+# metal1 ends that a cut needs on the strip's long side
+proc stripcuts {x y1 y2} {
+    rect m1 [expr {$x - 0.13}] [expr {$y1 - 0.03}] [expr {$x + 0.13}] [expr {$y2 + 0.03}]
+    rect via1 [expr {$x - 0.13}] $y1 [expr {$x + 0.13}] $y2
+}
+
 # Via1 along a strip, from y1 to y2
 proc stripvias {x y1 y2} {
     rect m1 [expr {$x - 0.13}] $y1 [expr {$x + 0.13}] $y2
@@ -170,10 +177,12 @@ proc srect {layer dx1 y1 dx2 y2} {
     rect $layer [expr {min($x1, $x2)}] $y1 [expr {max($x1, $x2)}] $y2
 }
 
-# Diffusion contact ranges of a strip
+# Diffusion contact ranges of a strip. The cascode's x and d contacts are
+# 0.58 um long, which holds two contacts and two mcon cuts, and 0.72 um
+# apart along the strips.
 set full  {-0.94 0.94}
-set lower {-0.94 -0.43}
-set upper {0.6 0.94}
+set lower {-0.94 -0.36}
+set upper {0.36 0.94}
 
 set i 0
 foreach k $segments {
@@ -185,11 +194,11 @@ foreach k $segments {
     fingers $cc $flip {-1 1 -1 1} [list $lower $upper $lower $upper $lower]
     foreach n {0 2 4} {
         strip_metal [strip $ci $n] -0.94 0.94
-        strip_metal [strip $cc $n] -0.92 -0.58
+        strip_metal [strip $cc $n] -0.92 -0.38
     }
     foreach n {1 3} {
-        strip_metal [strip $ci $n] -0.94 -0.56
-        strip_metal [strip $cc $n] 0.58 0.92
+        strip_metal [strip $ci $n] -0.94 -0.38
+        strip_metal [strip $cc $n] 0.38 0.92
     }
 
     # input gate bars and spine, down to trunk gk
@@ -210,40 +219,54 @@ foreach k $segments {
     reach cg $k [at 2.85]
 
     # x strips of the input on a metal2 bar, those of the cascode on a bar
-    # under the row, so that no x wire crosses a d strip. Down to trunk xk.
-    foreach n {1 3} { stripvia [strip $ci $n] -0.75 }
+    # under the row, so that no x wire crosses a d strip.
+    #   current   the slot's drain current, 0.60 mA at ff_cold and -3 dBm
+    #             in (drv_idc_ma of the drive bench, 7.19 mA over 12
+    #             slots), leaves the input's two x strips and enters the
+    #             cascode's three, 0.30 mA at most in a strip
+    #   cuts      two contacts, two mcon and two via1 on every x strip, 0.15
+    #             mA a cut against 0.36 mA for an mcon and 0.29 mA for a via1
+    #   bars      0.6 um of metal2 (2.8 mA/um) under the input and 0.3 um
+    #             from each cascode strip, under 0.1 mV
+    # The metal3 spine from the bar down to trunk xk carries only the park
+    # clamp's current of an off segment, yet has two via2 cuts at each end.
+    foreach n {1 3} { stripcuts [strip $ci $n] -0.95 -0.37 }
     foreach n {0 2 4} {
-        stripvia [strip $cc $n] -0.75
-        rect m2 [expr {[strip $cc $n] - 0.215}] -0.965 [expr {[strip $cc $n] + 0.215}] -0.535
+        stripcuts [strip $cc $n] -0.95 -0.37
+        rect m2 [expr {[strip $cc $n] - 0.215}] -0.98 [expr {[strip $cc $n] + 0.215}] -0.36
         vwire m2 [strip $cc $n] -0.75 -1.6 0.3
     }
-    srect m2 -1.9 -0.9 0.5 -0.6
+    srect m2 -1.9 -0.98 0.5 -0.36
     srect m2 0.14 -1.75 2.36 -1.45
     set yx [trunk x $k]
     set xx [at -1.3]
-    via2 $xx -0.75
-    vwire m3 $xx -0.75 $yx
-    via2 $xx $yx
-    reach x $k $xx
+    kitvia via2 [expr {$xx - 0.34}] -0.86 [expr {$xx + 0.34}] -0.58
+    rect m3 [expr {$xx - 0.405}] -0.925 [expr {$xx + 0.405}] -0.515
+    vwire m3 $xx -0.72 $yx
+    kitvia via2 [expr {$xx - 0.34}] [expr {$yx - 0.14}] [expr {$xx + 0.34}] [expr {$yx + 0.14}]
+    rect m3 [expr {$xx - 0.405}] [expr {$yx - 0.205}] [expr {$xx + 0.405}] [expr {$yx + 0.205}]
+    reach x $k [expr {$xx - 0.4}]
+    reach x $k [expr {$xx + 0.4}]
 
     # vss strips up to the strap through a plate over the input, and up to
     # the top tap row
     foreach n {0 2 4} {
-        stripvias [strip $ci $n] -0.35 0.9
+        stripvias [strip $ci $n] -0.1 0.9
         vwire m1 [strip $ci $n] 0.9 1.95 0.26
     }
-    srect m2 -3.1 -0.39 -0.05 1.6
+    srect m2 -3.1 -0.22 -0.05 1.6
     srect m3 -3.1 -0.2 -0.05 1.6
     set x1 [expr {min([at -2.75], [at -0.55])}]
     set x2 [expr {max([at -2.75], [at -0.55])}]
     kitvia via2 $x1 -0.05 $x2 1.4
     kitvia via3 $x1 -0.05 $x2 1.4
 
-    # d strips straight up to the bus, over the cascode only
+    # d strips straight up to the bus, over the cascode only, each with two
+    # contacts, two mcon, two via1 and two via2 cuts (see the d bus)
     foreach n {1 3} {
         set x [strip $cc $n]
-        stripvia $x 0.75
-        rect m2 [expr {$x - 0.215}] 0.535 [expr {$x + 0.215}] 0.965
+        stripcuts $x 0.37 0.95
+        rect m2 [expr {$x - 0.215}] 0.36 [expr {$x + 0.215}] 0.98
         vwire m2 $x 0.75 [expr {$dbus_high - 0.1}] 0.3
         kitvia via2 [expr {$x - 0.14}] [expr {$dbus_low + 0.1}] [expr {$x + 0.14}] [expr {$dbus_high - 0.15}]
     }
@@ -251,12 +274,13 @@ foreach k $segments {
 }
 set row_end [expr {$half * $pitch + 2.4}]
 
-# Replica slots, one at each end of the row at the slot pitch. Each replica
-# is two single fingers of the input's geometry, one in each slot, so that
-# its centroid is at the row's centre too. Segment k's finger sits at
-# offset k from the outer side. Source strips face outwards on the left and
-# the slot on the right is the mirror image.
-set replica [expr {($half + 1) * $pitch}]
+# Replica slots, one at each end of the row at the slot pitch, beyond a
+# dummy slot, so that the last unit slots face a dummy as every other unit
+# faces a unit. Each replica is two single fingers of the input's geometry,
+# one in each slot, so that its centroid is at the row's centre too.
+# Segment k's finger sits at offset k from the outer side. Source strips
+# face outwards on the left and the slot on the right is the mirror image.
+set replica [expr {($half + 2) * $pitch}]
 foreach side {-1 1} {
     foreach k {0 1 2} {
         set cx [expr {$side * ($replica + 1.68 * (1 - $k))}]
@@ -285,13 +309,16 @@ foreach side {-1 1} {
     }
 }
 
-# End dummies at the slot pitch, drawn like a slot, every strip and gate
-# tied to the substrate taps and to the strap
-set dummy [expr {($half + 2) * $pitch}]
-foreach x [list -$dummy $dummy] {
+# Dummy slots at the slot pitch between the units and the replicas and
+# beyond the replicas, drawn like a slot, every strip and gate tied to the
+# substrate taps and to the strap
+set inner [expr {($half + 1) * $pitch}]
+set dummy [expr {($half + 3) * $pitch}]
+foreach x [list -$dummy -$inner $inner $dummy] {
+    set name [expr {$x < 0 ? "l" : "r"}][expr {abs($x) < $dummy ? "i" : ""}]
     foreach dx {-1.25 1.25} {
         set c [expr {$x + $dx}]
-        device sky130_fd_pr__nfet_01v8 xdummy[expr {$x < 0 ? "l" : "r"}][expr {$dx < 0 ? 0 : 1}] $c 0 \
+        device sky130_fd_pr__nfet_01v8 xdummy${name}[expr {$dx < 0 ? 0 : 1}] $c 0 \
             w 2 l 0.15 nf 4 guard 0 viagate 0
         rect li [expr {$c - 1.045}]  0.95  [expr {$c + 1.045}]  1.985
         rect li [expr {$c - 1.045}] -1.985 [expr {$c + 1.045}] -0.95
@@ -316,16 +343,17 @@ hwire m1 1.985 [expr {-$tap - 0.06}] [expr {$tap + 0.06}] 0.23
 # vss strap on metal4 over the whole row, with the port at its centre.
 # Sheet resistances and current limits are the kit's, at 90 C, from
 # sky130_fd_sc_hd__nom.tlef.
-#   current   5.1 mA of array current at tt in the top mode (5.6 mA at
-#             ff_cold), 0.42 mA a slot, and 0.63 mA in the replicas
-#   width     3.25 um of metal4 (0.047 ohm/sq, 6.8 mA/um), 98 um long,
-#             1.4 ohm end to end and 0.49 ohm from the port to the last
-#             slot. Each half carries 2.9 mA, 0.9 mA/um.
+#   current   7.19 mA of array current at ff_cold in the top mode at
+#             -3 dBm in (drv_idc_ma of the drive bench), 0.60 mA a slot,
+#             and 0.63 mA in the replicas
+#   width     3.25 um of metal4 (0.047 ohm/sq, 6.8 mA/um), 111 um long,
+#             1.6 ohm end to end and 0.49 ohm from the port to the last
+#             slot. Each half carries 3.9 mA, 1.2 mA/um.
 #   vias      each slot has 15 mcon, 9 via1, 15 via2 and 15 via3 cuts from
 #             its vss strips up to the strap (9.3, 4.5, 3.41 and 3.41 ohm,
 #             0.36, 0.29, 0.48 and 0.48 mA a cut), 1.6 ohm and at most
-#             0.05 mA a cut
-#   drop      0.6 mV along the strap to the last slot and 0.7 mV in each
+#             0.07 mA a cut
+#   drop      0.9 mV along the strap to the last slot and 1.0 mV in each
 #             slot's vias. The resistance extraction gives at most 0.8 mV
 #             at every slot's strip metal at tt.
 set strap_low  -1.5
@@ -333,9 +361,12 @@ set strap_high  1.75
 set strap_end  [expr {$dummy + 2.7}]
 rect m4 -$strap_end $strap_low $strap_end $strap_high
 
-# d bus on metal3 above the row, 1.2 um wide, carrying 2.8 mA each way from
-# the port at ff_cold (6.8 mA/um allowed). Each d strip carries 0.23 mA at
-# ff_cold through one via1 (0.29 mA allowed) into a 0.3 um metal2 stub.
+# d bus on metal3 above the row, 1.2 um wide, carrying 3.6 mA each way from
+# the port at ff_cold and -3 dBm in (drv_idc_ma of the drive bench, 7.19
+# mA), against 8.2 mA allowed (6.8 mA/um). Each d strip carries 0.30 mA
+# through two contacts, two mcon, two via1 and two via2 cuts, 0.15 mA a cut
+# against 0.36 mA for an mcon and 0.29 mA for a via1, and a 0.3 um metal2
+# stub (0.84 mA allowed). The mcon, via1 and via2 pairs are 8.6 ohm, 2.6 mV.
 rect m3 -$row_end $dbus_low $row_end $dbus_high
 
 # ============================================================================
@@ -426,9 +457,11 @@ rect m4 -43.5 [expr {$cap_top + 0.4}] [expr {[column 2] + 14.2}] [expr {$cap_top
 
 # The bk trunks carry each mirror's 0.21 mA at tt from its column to the
 # replica fingers at both ends of the row, on 0.6 um of metal2 (0.125
-# ohm/sq, 2.8 mA/um), at most 13 ohm to the far finger. The resistance
-# extraction at tt puts the feed resistors' ends 2.5 to 4 mV above the
-# replica gates, which the units' current follows.
+# ohm/sq, 2.8 mA/um), at most 16 ohm (77 um) to the far finger, 1.7 mV at
+# 0.105 mA. With the row one slot shorter at each end and the far finger
+# 13 ohm away, the resistance extraction at tt put the feed resistors'
+# ends 2.5 to 4 mV above the replica gates, which the units' current
+# follows.
 foreach name {x g cg bk} {
     foreach k {0 1 2} {
         set taps $::reach($name$k)

@@ -432,6 +432,48 @@ class FileTest(unittest.TestCase):
         self.assertEqual(status, 1)
         self.assertIn("column s11r missing", err)
 
+    def write_drive(self, skip_column=None):
+        """A drive sweep whose output rises 3 dB a step to 10 dBm and whose
+        array current, a mean under a 2 mA ripple, is 6 + 0.1 pav mA in mode 6
+        and 4 + 0.1 pav mA in mode 5."""
+        time = np.linspace(0.0, 8e-9, 2001)
+        phase = 2 * np.pi * F0 * time
+        for code, base in ((7, 6.0), (6, 4.0)):
+            for step, level in enumerate(measure.DRIVE_LEVELS):
+                out = 10.0 - 3.0 * (len(measure.DRIVE_LEVELS) - 1 - step)
+                columns = {"time": time}
+                for name in measure.DRIVE_COLUMNS:
+                    columns[name] = np.zeros_like(time)
+                columns["rf_out"] = math.sqrt(2 * 50 * 1e-3 * 10 ** (out / 10)) * np.sin(phase)
+                columns["idrv"] = 1e-3 * (base + 0.1 * level + 2.0 * np.sin(phase))
+                if skip_column:
+                    del columns[skip_column]
+                write_table(self.work.name, "drive_code%d_pav%d.dat" % (code, level), columns)
+
+    def run_drive(self):
+        status, out, err = self.run_main("drive")
+        figures = {line.split(" = ")[0]: float(line.split(" = ")[1])
+                   for line in out.splitlines()}
+        return status, figures, err
+
+    def test_drive_bench_prints_array_current_at_rated_drive(self):
+        self.write_drive()
+        status, figures, err = self.run_drive()
+        self.assertEqual(status, 0, err)
+        # -3 dBm in: 6 - 0.3 mA in mode 6 and 4 - 0.3 mA in mode 5, against
+        # 3.9 mA at the sweep's first level
+        self.assertAlmostEqual(figures["drv_idc_ma"], 5.7, places=6)
+        self.assertAlmostEqual(figures["m6_drv_idc_ma"], 5.7, places=6)
+        self.assertAlmostEqual(figures["m5_drv_idc_ma"], 3.7, places=6)
+        self.assertAlmostEqual(figures["pout_dbm"], 10.0, places=2)
+
+    def test_drive_bench_without_array_current_fails(self):
+        self.write_drive(skip_column="idrv")
+        status, out, err = self.run_main("drive")
+        self.assertEqual(status, 1)
+        self.assertEqual(out, "")
+        self.assertIn("column idrv missing", err)
+
     def write_power(self):
         """A power sweep of 20 dB gain into a soft knee, with the second
         harmonic at -40 dBc and the third at -50 dBc at every level."""
