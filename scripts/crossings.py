@@ -330,6 +330,18 @@ def record_text(config_path, crossings_path, folder, root="."):
 # Command line
 # ============================================================================
 
+def write_record(path, text, failures, program):
+    """Write a record whole, name each failure it holds on stderr, and give
+    the exit status: 1 when the record holds a failure."""
+    temporary = path + ".part"
+    with open(temporary, "w") as handle:
+        handle.write(text)
+    os.replace(temporary, path)
+    for failure in failures:
+        print("%s: %s" % (program, failure), file=sys.stderr)
+    return 1 if failures else 0
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description="Corner crossings of the step PA")
     commands = parser.add_subparsers(dest="command", required=True)
@@ -359,13 +371,7 @@ def main(argv=None):
         print("crossings.py %s: %s" % (args.command, error), file=sys.stderr)
         return 1
 
-    temporary = args.out + ".part"
-    with open(temporary, "w") as handle:
-        handle.write(text)
-    os.replace(temporary, args.out)
-    for failure in failures:
-        print("crossings.py: %s" % failure, file=sys.stderr)
-    return 1 if failures else 0
+    return write_record(args.out, text, failures, "crossings.py")
 
 
 if __name__ == "__main__":

@@ -7,7 +7,8 @@ import argparse
 import os
 import sys
 
-from crossings import CrossingError, columns, corners_of, read_chain, read_run, read_toml
+from crossings import (CrossingError, columns, corners_of, read_chain, read_run, read_toml,
+                       write_record)
 
 NETWORK_FIGURES = ["f0_loss_db", "h2_rejection_db", "h3_rejection_db", "h2_dbc_change_db",
                    "h3_dbc_change_db", "load_r_ohm", "load_x_ohm"]
@@ -126,11 +127,7 @@ def main(argv=None):
     except CrossingError as error:
         print("harmonic_record.py: %s" % error, file=sys.stderr)
         return 1
-    with open(args.out, "w") as handle:
-        handle.write(text)
-    for failure in failures:
-        print("harmonic_record.py: %s" % failure, file=sys.stderr)
-    return 1 if failures else 0
+    return write_record(args.out, text, failures, "harmonic_record.py")
 
 
 if __name__ == "__main__":

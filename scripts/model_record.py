@@ -8,7 +8,7 @@ import os
 import sys
 
 from crossings import (CrossingError, columns, corners_of, limits_of, limit_text,
-                       misses, read_chain, read_run)
+                       misses, read_chain, read_run, write_record)
 
 MODEL_FIGURES = ["ocp1db_dbm", "p1db_transistors_dbm", "p1db_error_db", "s21_error_db",
                  "s21_mute_db", "fit_driver_rms_db"]
@@ -85,11 +85,7 @@ def main(argv=None):
     except CrossingError as error:
         print("model_record.py: %s" % error, file=sys.stderr)
         return 1
-    with open(args.out, "w") as handle:
-        handle.write(text)
-    for failure in failures:
-        print("model_record.py: %s" % failure, file=sys.stderr)
-    return 1 if failures else 0
+    return write_record(args.out, text, failures, "model_record.py")
 
 
 if __name__ == "__main__":

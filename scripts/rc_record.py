@@ -8,7 +8,7 @@ import os
 import re
 import sys
 
-from crossings import CrossingError, columns, read_chain, read_run
+from crossings import CrossingError, columns, read_chain, read_run, write_record
 
 # Configuration, bench, corner, figure and the largest allowed difference
 # between the resistance and the capacitance-only extraction
@@ -198,11 +198,7 @@ def main(argv=None):
                 print(":".join(run))
         else:
             text, failures = record_text(args.runs)
-            with open(args.out, "w") as handle:
-                handle.write(text)
-            for failure in failures:
-                print("rc_record.py: %s" % failure, file=sys.stderr)
-            return 1 if failures else 0
+            return write_record(args.out, text, failures, "rc_record.py")
     except (CrossingError, OSError) as error:
         print("rc_record.py: %s" % error, file=sys.stderr)
         return 1
