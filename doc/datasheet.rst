@@ -13,7 +13,9 @@ The step PA is a two-stage transmit power amplifier for 2.44 GHz, built
 from SKY130 1.8 V devices for a duty-cycled sensor-node radio. A
 switched-cascode driver steps the gain through six modes from a 3-bit code,
 and a stacked class-AB power stage delivers more than 8 dBm at its 1-dB
-point into 50 ohm. A switched mirror bias generator wakes both stages within
+point into 50 ohm, through an output network whose trap at the second
+harmonic and low-pass section hold both the second and the third harmonic
+at 8 dBm out to -30 dBc or less. A switched mirror bias generator wakes both stages within
 300 ns of the enable edge at every corner and draws well under a microamp
 with the enable low. The decoder is a small block of standard cells, and a
 real-number SystemVerilog model with parameters fitted at each corner
@@ -57,7 +59,8 @@ The blocks are listed below.
    * - driver_array
      - six unit cascode pairs in segments of 1, 2 and 3 units, each segment
        with its own coupling capacitor, switched bias branch, replica,
-       cascode gate inverter and park clamp
+       cascode gate inverter and park clamp, and a dummy slot on each side
+       of the replicas
      - schematic and Magic layout, extracted
    * - interstage_match
      - 3.1 nH load coil, 140 ohm damping, 6.4 pF coupling capacitor,
@@ -82,7 +85,8 @@ The blocks are listed below.
      - RTL, cell netlist, OpenROAD flow for timing
 
 Coils are modelled as an inductor with a series resistor for a Q of 10 at
-2.44 GHz, since they lie off the drawn core.
+2.44 GHz, and the trap's coil for a Q of 10 at 4.88 GHz, since they lie off
+the drawn core.
 
 3. Pins
 =======
@@ -151,56 +155,56 @@ its operating points of the whole circuit with no carrier.
      - Total (mA)
    * - 000
      - muted
-     - -50.68
+     - -50.64
      - 0.13
      - 0.00
      - 10.71
      - 10.84
    * - 001
      - 1
-     - 7.17
+     - 6.18
      - 0.35
      - 0.83
      - 10.71
      - 11.89
    * - 010
      - 2
-     - 13.27
+     - 12.28
      - 0.35
      - 1.66
      - 10.71
      - 12.72
    * - 011
      - 3
-     - 16.67
+     - 15.68
      - 0.57
      - 2.50
      - 10.71
      - 13.78
    * - 100
      - 3
-     - 16.79
+     - 15.81
      - 0.35
      - 2.50
      - 10.71
      - 13.56
    * - 101
      - 4
-     - 19.17
+     - 18.18
      - 0.57
      - 3.33
      - 10.71
      - 14.61
    * - 110
      - 5
-     - 21.07
+     - 20.09
      - 0.57
      - 4.16
      - 10.71
      - 15.44
    * - 111
      - 6
-     - 22.55
+     - 21.57
      - 0.80
      - 4.99
      - 10.71
@@ -208,7 +212,7 @@ its operating points of the whole circuit with no carrier.
 
 Each segment that is on draws 0.22 mA from vdd in its replica and bias
 branch, so codes 011 and 100 differ in vdd current. They also differ by
-0.12 dB in S21, because one segment of three units and two of one and two
+0.13 dB in S21, because one segment of three units and two of one and two
 units load the drain differently.
 
 5. Electrical characteristics
@@ -267,10 +271,13 @@ capacitors, where the matching networks detune most.
 
 The table below gives each row of the specification and the project's own
 rows at each corner. Each figure comes from ``signoff run
-signoff/step_pa.toml`` of this revision in CI, one run of each bench at each
-corner with mismatch off, and the bench is named in the first column. The
-source is the whole circuit with the driver array extracted with
-capacitance only, except the three model rows. These are the sign-off
+signoff/step_pa.toml`` of this revision, as ``make check`` and CI run it,
+one run of each bench at each corner with mismatch off, and the bench is
+named in the first column. The source is the whole circuit with the driver
+array extracted with capacitance only, except the three model rows. The
+model's 1-dB point at corners other than ss_hot comes from ``make
+record-model`` of this revision (section 5.4), since the sign-off judges it
+at ss_hot only. These are the sign-off
 figures. The expected silicon figures, with the array's resistance
 extracted as well, are about 1.2 dB lower in gain and are given in section
 5.5.
@@ -291,62 +298,62 @@ extracted as well, are about 1.2 dB lower in gain and are given in section
    * - S21, top mode (gain), dB
      - >= 12
      - extracted
-     - 22.55
-     - 20.48
-     - 22.32
-     - 22.17
-     - 24.73
-     - 17.08
+     - 21.57
+     - 19.22
+     - 21.05
+     - 21.53
+     - 24.05
+     - 16.46
    * - Gain span (gain), dB
      - >= 8
      - extracted
+     - 15.39
      - 15.38
      - 15.37
-     - 15.36
      - 15.40
-     - 15.37
+     - 15.38
      - 15.54
    * - Least mode step (gain), dB
      - >= 0.1
      - extracted
-     - 1.481
-     - 1.485
-     - 1.485
+     - 1.482
+     - 1.487
+     - 1.487
      - 1.474
      - 1.472
      - 1.493
    * - S21, code 000 (gain), dB
      - <= -40
      - extracted
-     - -50.68
-     - -52.03
-     - -50.67
-     - -51.85
-     - -48.88
-     - -54.37
+     - -50.64
+     - -52.19
+     - -50.94
+     - -51.44
+     - -48.70
+     - -54.00
    * - S11, worst mode (gain), dB
      - <= -8
      - extracted
-     - -21.34
-     - -18.48
-     - -18.21
+     - -21.33
+     - -18.46
+     - -18.19
      - -16.37
-     - -15.53
+     - -15.54
      - -16.28
    * - Rollett mu, 0.1 to 10 GHz (stability)
      - > 1
      - extracted
-     - 1.220
-     - 1.210
-     - 1.212
-     - 1.234
-     - 1.244
-     - 1.220
+     - 1.0021
+     - 1.0014
+     - 1.0015
+     - 1.0031
+     - 1.0031
+     - 1.0026
    * - Wake-up (wake), ns
      - <= 500
      - extracted
      - 194
-     - 242
+     - 243
      - 281
      - 155
      - 161
@@ -354,57 +361,75 @@ extracted as well, are about 1.2 dB lower in gain and are given in section
    * - Output power at -3 dBm in (drive), dBm
      - >= 8
      - extracted
-     - 15.45
-     - 13.52
-     - 14.80
-     - 15.85
-     - 16.84
-     - 12.02
+     - 14.98
+     - 12.98
+     - 14.14
+     - 15.42
+     - 16.24
+     - 11.80
    * - Output 1-dB point (power), dBm
      - >= 8
      - extracted
-     - 12.83
-     - 11.48
-     - 13.21
-     - 12.93
-     - 11.43
-     - 10.57
+     - 13.45
+     - 11.68
+     - 13.26
+     - 13.37
+     - 12.68
+     - 10.90
+   * - Second harmonic at 8 dBm out (power), dBc
+     - <= -30
+     - extracted
+     - -43.6
+     - -39.2
+     - -38.8
+     - -42.6
+     - -42.8
+     - -41.1
+   * - Third harmonic at 8 dBm out (power), dBc
+     - <= -30
+     - extracted
+     - -48.4
+     - -46.4
+     - -44.9
+     - -50.8
+     - -50.5
+     - -43.9
    * - Output 1-dB point (model), dBm
      - >= 8 at ss_hot
      - model
-     - 12.88
-     - 11.40
+     - 13.33
+     - 11.54
      - 13.11
-     - 13.22
-     - 11.25
-     - 10.47
+     - 13.54
+     - 12.52
+     - 10.78
    * - Model 1-dB point less transistors (model), dB
      - <= 0.5
      - model
-     - 0.046
-     - 0.077
-     - 0.096
-     - 0.288
-     - 0.182
-     - 0.102
+     - 0.120
+     - 0.145
+     - 0.152
+     - 0.170
+     - 0.154
+     - 0.124
    * - Model S21 error, six modes (model), dB
      - <= 1
      - model
-     - 0.063
-     - 0.055
-     - 0.056
-     - 0.075
-     - 0.076
+     - 0.065
+     - 0.057
+     - 0.062
+     - 0.077
+     - 0.072
      - 0.086
    * - Power sweep reference error (power), dB
      - <= 0.05
      - extracted
-     - 0.002
-     - 0.002
-     - 0.007
-     - 0.000
      - 0.001
-     - 0.000
+     - 0.001
+     - 0.006
+     - 0.001
+     - 0.001
+     - 0.001
 
 S11 is a stretch row of the specification and gates nothing. The model's
 1-dB point is judged at ss_hot only, where the specification states the
@@ -417,7 +442,7 @@ row ``mute_isolation`` holds S21 in code 000 at -40 dB or less.
 -------------------------
 
 The rows below are stated at one corner, or over mismatch samples. Each
-comes from the same CI run.
+comes from the same sign-off run.
 
 .. list-table::
    :header-rows: 1
@@ -433,23 +458,23 @@ comes from the same CI run.
      - ff_hot, extracted
    * - Supply current at 8 dBm out (power)
      - <= 30 mA
-     - 25.1 mA
+     - 26.1 mA
      - tt, extracted
    * - Peak PAE, top mode (power)
      - >= 20 %
-     - 37.5 %
+     - 33.5 %
      - tt, extracted (stretch row)
    * - Largest device voltage at 8 dBm, modes 6 and 5 (drive)
      - <= 1.98 V
-     - 1.457 V
+     - 1.501 V
      - ff_hot, extracted
    * - Largest device voltage at 8 dBm, modes 6 and 5 (drive)
      - <= 1.98 V
-     - 1.387 V
+     - 1.429 V
      - ff_cold, extracted
    * - Least mode step over 10 mismatch samples (gain)
      - >= 0.1 dB
-     - 1.453 dB
+     - 1.444 dB
      - tt, extracted
    * - Failed checks of the logic bench (logic)
      - 0
@@ -469,8 +494,8 @@ comes from the same CI run.
      - OpenROAD, routed
 
 The driver array alone (``signoff run signoff/driver_array.toml``) has no
-DRC error, matches LVS, and gives 12.83 dB of voltage gain into its
-interstage load at tt, 11.28 dB at ss_hot and 14.45 dB at ff_cold.
+DRC error, matches LVS, and gives 12.82 dB of voltage gain into its
+interstage load at tt, 11.27 dB at ss_hot and 14.45 dB at ff_cold.
 
 The standby current is the sum of the currents of every pin (vdd, vdd_drv,
 vdd_pa, iref, enable, the three gain pins and both RF pins, each by its
@@ -532,34 +557,33 @@ at the same corner.
      - Transistors (dBm)
      - Model less transistors (dB)
    * - tt
-     - 12.88
-     - 12.83
-     - +0.05
+     - 13.33
+     - 13.45
+     - -0.12
    * - ss_hot
-     - 11.40
-     - 11.48
-     - -0.08
+     - 11.54
+     - 11.68
+     - -0.14
    * - ss_cold
      - 13.11
-     - 13.21
-     - -0.10
+     - 13.26
+     - -0.15
    * - ff_hot
-     - 13.22
-     - 12.93
-     - +0.29
+     - 13.54
+     - 13.37
+     - +0.17
    * - ff_cold
-     - 11.24
-     - 11.43
-     - -0.18
+     - 12.52
+     - 12.68
+     - -0.15
    * - ss_lowrc_hot
-     - 10.47
-     - 10.57
-     - -0.10
+     - 10.78
+     - 10.90
+     - -0.12
 
-The largest differences, 0.29 dB at ff_hot and 0.18 dB at ff_cold, come
-from gain differences of 0.04 to 0.06 dB near the 1-dB point, where the
-fast corners compress slowly with drive. The transistor figure is read from input
-steps of 1 dB and the model's from steps of 0.01 dB.
+Every difference lies within 0.17 dB, the largest at ff_hot, where the
+fast corner compresses slowly with drive. The transistor figure is read
+from input steps of 1 dB and the model's from steps of 0.01 dB.
 
 5.5 Expected silicon figures with resistance
 --------------------------------------------
@@ -585,38 +609,38 @@ blocks schematic).
      - Difference
      - Allowed
    * - Array gain (array, tt), dB
-     - 12.83
-     - 11.60
-     - -1.23
+     - 12.82
+     - 11.65
+     - -1.17
      - 0.3
    * - Array gain (array, ss_hot), dB
-     - 11.28
-     - 10.23
-     - -1.05
+     - 11.27
+     - 10.27
+     - -1.00
      - 0.3
    * - Array gain (array, ff_cold), dB
      - 14.45
-     - 13.01
-     - -1.44
+     - 13.08
+     - -1.37
      - 0.3
    * - S21, top mode (gain, tt), dB
-     - 22.55
-     - 21.31
-     - -1.24
+     - 21.57
+     - 20.39
+     - -1.18
      - 0.5
    * - S21, top mode (gain, ss_lowrc_hot), dB
-     - 17.08
-     - 16.02
-     - -1.06
+     - 16.46
+     - 15.45
+     - -1.01
      - 0.5
    * - Output 1-dB point (power, tt), dBm
-     - 12.83
-     - 12.33
-     - -0.50
+     - 13.45
+     - 13.05
+     - -0.40
      - 0.5
    * - S21, code 000 (gain, tt), dB
-     - -50.68
-     - -48.91
+     - -50.64
+     - -49.09
      - 
      - 
 
@@ -629,8 +653,91 @@ Silicon will show this loss, so the array's gain and the top-mode S21 are
 expected about 1.2 dB below the sign-off figures. The 1-dB point stays
 within its allowance, but every gain figure loses more than it is allowed,
 and those misses stay in the record. With resistance the top mode keeps
-16.02 dB at ss_lowrc_hot, above the 15 dB of the crossing row and the 12 dB
-of the specification, and code 000 keeps -48.9 dB at tt.
+15.45 dB at ss_lowrc_hot, above the 15 dB of the crossing row and the 12 dB
+of the specification, and code 000 keeps -49.1 dB at tt.
+
+5.6 Harmonics at the output
+---------------------------
+
+The output network traps the second harmonic at the power stage's drain
+with 0.87 nH and 1.28 pF, and its low-pass section (2.9 nH in series, 2.0
+pF at rf_out) takes the third. The power bench reads both harmonics of
+rf_out in the top mode at 8 dBm out, interpolated between the input levels
+of its sweep, and the project rows ``h2_output`` and ``h3_output`` hold each
+at -30 dBc or less at every corner. The figures below come from the
+sign-off run of section 5.2 (power bench, driver array extracted, other
+blocks schematic).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 12 10 10 10 10 10 10
+
+   * - Figure at 8 dBm out
+     - Limit
+     - tt
+     - ss_hot
+     - ss_cold
+     - ff_hot
+     - ff_cold
+     - ss_lowrc_hot
+   * - Second harmonic, dBc
+     - <= -30
+     - -43.6
+     - -39.2
+     - -38.8
+     - -42.6
+     - -42.8
+     - -41.1
+   * - Third harmonic, dBc
+     - <= -30
+     - -48.4
+     - -46.4
+     - -44.9
+     - -50.8
+     - -50.5
+     - -43.9
+
+At 8 dBm out the second harmonic is thus at most -30.8 dBm and the third
+at most -35.9 dBm at rf_out. The harmonics of a board's filter and
+antenna are not included.
+
+``make record-harmonic-network`` (``doc/records/harmonic_network.txt``)
+sizes the network with a linear deck of the drain current to rf_out, with
+the kit's MIM capacitors at their typical, high and low values and the
+trap's coil at Q = 10 at 4.88 GHz. Against the previous high-pass network
+(2.64 pF in series, 3.9 nH at rf_out) it gives the rejection below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 20 20 20 20
+
+   * - Corner
+     - Capacitors
+     - Second harmonic, dB
+     - Third harmonic, dB
+     - Loss at 2.44 GHz, dB
+   * - tt
+     - typical
+     - 33.0
+     - 11.7
+     - 0.74
+   * - ss_hot
+     - high
+     - 29.8
+     - 11.8
+     - 0.96
+   * - ff_cold
+     - low
+     - 30.3
+     - 12.0
+     - 0.47
+
+In the same record the whole amplifier at tt, on transistors, loses 0.98
+dB of S21 (21.57 against 22.55 dB) and gains 0.62 dB of 1-dB point (13.45
+against 12.83 dBm) against the previous network, and its harmonics at 8
+dBm out fall from -11.8 to -43.6 dBc and from -29.7 to -48.4 dBc. Above 4
+GHz rf_out sees the shunt capacitor, so the least Rollett mu now lies at
+10 GHz (section 5.2, design note 28).
 
 6. Typical curves
 =================
@@ -808,11 +915,16 @@ corner).
 ===========================
 
 The drive bench drives the amplifier in modes 6 and 5 at every corner up to
--3 dBm available from a 50 ohm source. Every device stays within its 1.98 V
-rating up to that level at every corner, so -3 dBm is the largest input that
-is safe here. Higher inputs were not simulated and are not covered. At 8 dBm
-out the largest device voltage is 1.457 V at ff_hot and 1.387 V at ff_cold
-(drive bench in CI).
+-3 dBm available from a 50 ohm source, in steps of 3 dB. Every device stays
+within its 1.98 V rating up to -3 dBm at tt, ss_hot, ss_cold, ff_hot and
+ss_lowrc_hot. At ff_cold the power stage's top device reaches 2.22 V across
+drain and source at -3 dBm in mode 6 (16.2 dBm out) and 2.05 V in mode 5,
+and every device stays within its rating up to -6 dBm (``pav_rated_dbm``).
+The largest safe input is therefore -6 dBm at every corner, and inputs
+between -6 and -3 dBm are safe at every corner but ff_cold (design note
+31). Higher inputs were not simulated and are not covered. At 8 dBm out
+the largest device voltage is 1.501 V at ff_hot and 1.429 V at ff_cold
+(drive bench, sign-off run of section 5.2).
 
 9. Gain changes while transmitting
 ==================================
@@ -837,17 +949,17 @@ with -10 dBm available (``make record-code-change``,
      - Reads 000 first
      - Reads 111 first
    * - Steady output before the change
-     - 6.02 dBm
-     - 6.02 dBm
+     - 4.95 dBm
+     - 4.95 dBm
    * - Deepest dip below the steady output
-     - 58.0 dB
-     - 41.8 dB
+     - 60.5 dB
+     - 50.2 dB
    * - Time more than 1 dB below
-     - 11.1 ns
-     - 9.0 ns
+     - 11.5 ns
+     - 9.4 ns
    * - Largest move of pb_drv
      - 102 mV
-     - 61 mV
+     - 60 mV
    * - Largest move of vb_ps
      - 15 mV
      - 11 mV
@@ -908,5 +1020,5 @@ amplifier with digital gain control in 0.13 um CMOS (chapter 3, section
      - real-number model fitted at every corner for chip simulations.
 
 The reference design measured 22.4 to 31 dB of power gain over its six modes
-(its table 4.6). The step PA has 15.4 dB of span from 7.2 to 22.6 dB at tt,
+(its table 4.6). The step PA has 15.4 dB of span from 6.2 to 21.6 dB at tt,
 since its modes are evenly spaced in units rather than in width.

@@ -469,3 +469,30 @@ took the job count and jobserver of the make that had started signoff.
 The flow's make now runs with ``MAKEFLAGS``, ``MFLAGS`` and ``MAKELEVEL``
 removed from its environment, and the flow bench passes in the same
 parallel ``make``.
+
+30. Metal3 spacing at the x spine's via pair
+============================================
+
+The first drawing of two via2 cuts where each slot's x bar meets its metal3
+spine put the spine's metal3 pad 0.26 um from the metal3 plate over the
+input, against 0.3 um allowed, and ``signoff run signoff/driver_array.toml``
+failed DRC in every slot (Magic met3.2, KLayout m3.2). The cut pair lies
+across the bar, because the bar is too narrow for two cuts along it once
+the vss plate above it leaves room for the strips' via1 pairs, and it now
+sits 0.055 um lower on the bar, with its pad 0.315 um from the plate.
+
+31. Largest safe input at ff_cold
+=================================
+
+With the harmonic output network the drive bench at ff_cold gives 2.22 V
+across the power stage's top device at -3 dBm in, in mode 6 with 16.2 dBm
+out, and 2.05 V in mode 5, over the 1.98 V rating, so ``pav_rated_dbm`` fell
+from -3 to -6 dBm there (sign-off run). Every other corner stays within the
+rating at -3 dBm, and at 8 dBm out the largest device voltage is 1.43 V at
+ff_cold. The new network raises the 1-dB point at ff_cold from 11.43 to
+12.68 dBm, so the stage swings further before it saturates, and its series
+coil leaves the third harmonic a high impedance at the drain, where the
+previous network passed it to the load. These two are the likely causes;
+neither was run apart from the other. No limit of the
+specification is stated beyond 8 dBm out, and the stack was not changed:
+the datasheet now gives -6 dBm as the largest safe input at every corner.

@@ -241,6 +241,54 @@ severity, the fix and the test or run that covers it.
      - ``h2_output`` and ``h3_output`` rows (at most -30 dBc) at every
        corner and the kept crossing, the datasheet's harmonic table, and
        ``tests/test_measure.py`` for the harmonic reading.
+   * - R25
+     - ff_cold under drive. The array draws 6.71 mA at -4 dBm and 7.40 mA
+       at -2 dBm in (power bench), 0.28 and 0.31 mA a drain strip, against
+       0.29 mA for a via1 and 0.36 mA for an mcon. Each cascode drain strip
+       had one contact, one mcon and one via1, and each x strip one via1,
+       sized at the idle 0.23 mA.
+     - medium
+     - Two contacts, two mcon and two via1 on every drain and x strip, two
+       via2 from each drain strip to the d bus and at each end of the x
+       spine. The drive bench prints the array's DC current at -3 dBm in
+       (``drv_idc_ma``, 7.19 mA at ff_cold), and the sizing comments of
+       the strips, the x path, the d bus and the vss strap use it (0.30 mA
+       a strip, 0.15 mA a cut).
+     - The array's DRC and LVS (``signoff/driver_array.toml``), the sizing
+       comments in ``layout/driver_array.tcl``, and
+       ``tests/test_measure.py`` for ``drv_idc_ma``. The cuts of every
+       strip were counted in the GDS of this revision with a one-off
+       KLayout script, which is not kept.
+   * - R26
+     - tt, resistance extracted. The array loses 1.23 dB and top-mode S21
+       1.24 dB against the capacitance-only sign-off, and the documents
+       called it an extraction artefact, though most of it is the kit's own
+       contact resistance.
+     - medium
+     - The resistance record, design notes 18 and 25, the datasheet and
+       the README give the resistance-extracted figures as the expected
+       silicon beside the capacitance-only sign-off. The cascodes' x and d
+       contacts grew from one or two cuts to two (R25), which moved the
+       mute row at tt from -51.66 to -50.63 dB (gain bench).
+     - ``make record-rc`` (``doc/records/rc_extraction.txt``) and the
+       datasheet's resistance section.
+   * - R27
+     - The replicas are single fingers unlike the units' four-finger
+       slots, their gate feed taps a trunk that carries the mirror current
+       (2.5 to 4 mV of offset at tt, different per segment), and the end
+       unit slots of segment 2 faced a replica slot.
+     - low
+     - A dummy slot now sits between the last units and the replicas, and
+       another beyond them. The replicas stay single fingers: a device
+       that shares a drain strip on a slot's diffusion needs two fingers,
+       so unit-like replicas with a finger in each end slot would double
+       the replica width and the three mirror branches' current (0.63 mA
+       more at tt) to hold the units' current. The feed stays on the trunk,
+       because a current-free feed needs a sense trunk per segment beside
+       the force trunk. Both are left out.
+     - ``make mismatch-ss_cold`` (``doc/records/mismatch_ss_cold.txt``,
+       least step 1.34 dB over 100 samples) and the ``gain_steps`` and
+       ``gain_steps_mismatch`` rows.
    * - R32
      - A lone trap at 4.88 GHz with the kit's MIM spread of about 12 %
        keeps only 14 to 17 dB of the 19 dB of second-harmonic rejection

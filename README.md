@@ -3,7 +3,8 @@
 The step PA is a 2.44 GHz transmit power amplifier for a duty-cycled
 sensor-node radio, built from SKY130 1.8 V devices. A switched-cascode
 driver steps the gain through six modes, a stacked class-AB power stage
-delivers 8 dBm into 50 ohm, and a switched mirror bias generator wakes the
+delivers 8 dBm into 50 ohm with both its second and third harmonics at
+-30 dBc or less, and a switched mirror bias generator wakes the
 amplifier from its enable pin and sleeps at well under a microamp. A small
 decoder in SystemVerilog turns the enable and the three gain bits into
 segment and bias controls.
@@ -32,7 +33,7 @@ The signal path and its controls are shown below.
 | gain_ctrl | `rtl/gain_ctrl.sv` | decoder, synthesised to sky130_fd_sc_hd cells | routed by the OpenROAD flow for timing only |
 | bias_gen | `xschem/bias_gen.sch` | reference switch, nmos and pmos mirrors, power stage replica, vpark, sleep switches | no |
 | input_match | `xschem/input_match.sch` | series coil, shunt MIM capacitor, 200 ohm shunt | no, coil off core |
-| driver_array | `xschem/driver_array.sch`, drawn in `layout/driver_array.tcl` | six unit cascode pairs in segments of 1, 2 and 3, with per-segment coupling, switched bias branch, replica of two unit fingers in the row, cascode gate inverter and source park clamp | yes, Magic |
+| driver_array | `xschem/driver_array.sch`, drawn in `layout/driver_array.tcl` | six unit cascode pairs in segments of 1, 2 and 3, with per-segment coupling, switched bias branch, replica of two unit fingers in the row between dummy slots, cascode gate inverter and source park clamp | yes, Magic |
 | interstage_match | `xschem/interstage_match.sch` | load coil, damping resistor, 6.4 pF coupling MIM capacitor, 2 kohm gate feed from vb_ps with a 2 pF decoupling capacitor | no, coil off core |
 | power_stage | `xschem/power_stage.sch` | 960 um common-source device (2 x 480 um) under a 1920 um cascode (4 x 480 um), stack gate resistor and 1.8 pF capacitor | no |
 | output_match | `xschem/output_match.sch` | choke, 4.8 GHz trap at the drain, 10 pF DC block, low-pass section of a series coil and a shunt MIM capacitor from 50 ohm to 28 ohm at the drain, shunt coil as the DC path of rf_out | no, coils off core |
@@ -42,7 +43,8 @@ Only driver_array is drawn. It is laid out by one Magic script, and its
 extracted netlist (capacitance only) replaces its schematic in every
 bench. The other blocks are simulated from their schematics with
 estimated wire loads. Coils lie off the drawn core and are modelled as an
-inductor with a series resistor for a Q of 10 at 2.44 GHz.
+inductor with a series resistor for a Q of 10 at 2.44 GHz, and the output
+trap's coil for a Q of 10 at 4.88 GHz.
 
 Sign-off extracts capacitance only, so the wiring that carries bias or
 supply current is sized by hand, with its current, width, vias and drop in
@@ -90,28 +92,32 @@ too.
 
 | Row | Limit | tt | ss_hot | ss_cold | ff_hot | ff_cold | ss_lowrc_hot |
 |---|---|---|---|---|---|---|---|
-| S21 top mode (dB) | >= 12 | 22.55 | 20.48 | 22.32 | 22.17 | 24.73 | 17.08 |
-| S21 top mode at the crossing (dB) | >= 15 | | | | | | 17.08 |
-| Gain span (dB) | >= 8 | 15.38 | 15.37 | 15.36 | 15.40 | 15.37 | 15.54 |
-| Least mode step (dB) | >= 0.1 | 1.481 | 1.485 | 1.485 | 1.474 | 1.472 | 1.493 |
-| S21 in code 000 (dB) | <= -40 | -50.68 | -52.03 | -50.67 | -51.85 | -48.88 | -54.37 |
-| Rollett mu, 0.1 to 10 GHz | > 1 | 1.220 | 1.210 | 1.212 | 1.234 | 1.244 | 1.220 |
-| Wake-up (ns) | <= 500 | 194 | 242 | 281 | 155 | 161 | 188 |
+| S21 top mode (dB) | >= 12 | 21.57 | 19.22 | 21.05 | 21.53 | 24.05 | 16.46 |
+| S21 top mode at the crossing (dB) | >= 15 | | | | | | 16.46 |
+| Gain span (dB) | >= 8 | 15.39 | 15.38 | 15.37 | 15.40 | 15.38 | 15.54 |
+| Least mode step (dB) | >= 0.1 | 1.482 | 1.487 | 1.487 | 1.474 | 1.472 | 1.493 |
+| S21 in code 000 (dB) | <= -40 | -50.64 | -52.19 | -50.94 | -51.44 | -48.70 | -54.00 |
+| Rollett mu, 0.1 to 10 GHz | > 1 | 1.0021 | 1.0014 | 1.0015 | 1.0031 | 1.0031 | 1.0026 |
+| Wake-up (ns) | <= 500 | 194 | 243 | 281 | 155 | 161 | 188 |
 | Standby current, every pin (uA) | <= 2 | | | | 0.298 | | |
-| Supply current at 8 dBm (mA) | <= 30 | 25.1 | | | | | |
-| Output power, -3 dBm in (dBm) | >= 8 | 15.45 | 13.52 | 14.80 | 15.85 | 16.84 | 12.02 |
-| Device peak at 8 dBm (V) | <= 1.98 | | | | 1.457 | 1.387 | |
-| Output 1-dB point, transistors (dBm) | >= 8 | 12.83 | 11.48 | 13.21 | 12.93 | 11.43 | 10.57 |
-| Power sweep reference error (dB) | <= 0.05 | 0.002 | 0.002 | 0.007 | 0.000 | 0.001 | 0.000 |
-| S11 worst mode (dB), stretch | <= -8 | -21.34 | -18.48 | -18.21 | -16.37 | -15.53 | -16.28 |
-| Peak PAE (%), stretch | >= 20 | 37.5 | | | | | |
-| Output 1-dB compression, model (dBm) | >= 8 at ss_hot | 12.88 | 11.40 | 13.11 | 13.22 | 11.25 | 10.47 |
-| Model S21 error, six modes (dB) | <= 1 | 0.063 | 0.055 | 0.056 | 0.075 | 0.076 | 0.086 |
-| Model 1-dB point less transistors (dB) | <= 0.5 | 0.046 | 0.077 | 0.096 | 0.288 | 0.182 | 0.102 |
+| Supply current at 8 dBm (mA) | <= 30 | 26.1 | | | | | |
+| Output power, -3 dBm in (dBm) | >= 8 | 14.98 | 12.98 | 14.14 | 15.42 | 16.24 | 11.80 |
+| Device peak at 8 dBm (V) | <= 1.98 | | | | 1.501 | 1.429 | |
+| Output 1-dB point, transistors (dBm) | >= 8 | 13.45 | 11.68 | 13.26 | 13.37 | 12.68 | 10.90 |
+| Power sweep reference error (dB) | <= 0.05 | 0.001 | 0.001 | 0.006 | 0.001 | 0.001 | 0.001 |
+| S11 worst mode (dB), stretch | <= -8 | -21.33 | -18.46 | -18.19 | -16.37 | -15.54 | -16.28 |
+| Second harmonic at 8 dBm out (dBc) | <= -30 | -43.6 | -39.2 | -38.8 | -42.6 | -42.8 | -41.1 |
+| Third harmonic at 8 dBm out (dBc) | <= -30 | -48.4 | -46.4 | -44.9 | -50.8 | -50.5 | -43.9 |
+| Peak PAE (%), stretch | >= 20 | 33.5 | | | | | |
+| Output 1-dB compression, model (dBm) | >= 8 at ss_hot | 13.33 | 11.54 | 13.11 | 13.54 | 12.52 | 10.78 |
+| Model S21 error, six modes (dB) | <= 1 | 0.065 | 0.057 | 0.062 | 0.077 | 0.072 | 0.086 |
+| Model 1-dB point less transistors (dB) | <= 0.5 | 0.120 | 0.145 | 0.152 | 0.170 | 0.154 | 0.124 |
 
-The least mode step over 10 mismatch samples at tt is 1.453 dB (sample 9
-of `signoff sim signoff/step_pa.toml gain --corner tt --samples 10`,
-limit 0.1 dB). Standby sums the current of every pin (vdd, vdd_drv, vdd_pa,
+The model's 1-dB point at corners other than ss_hot comes from `make
+record-model` of this revision (`doc/records/model_vs_transistors.txt`),
+since the sign-off judges it at ss_hot only. The least mode step over 10
+mismatch samples at tt is 1.444 dB (sample 10 of `signoff sim
+signoff/step_pa.toml gain --corner tt --samples 10`, limit 0.1 dB). Standby sums the current of every pin (vdd, vdd_drv, vdd_pa,
 iref, enable, the three gain pins and both RF pins, each by its magnitude)
 with the enable low and the gain code held at 111 and at 000 through sleep,
 and reports the larger. Open gain pins add 0.04 nA to it at ff_hot. With
@@ -119,14 +125,19 @@ the enable high, open gain pins read as code 111 and add 45 uA to the
 20.00 mA of code 111 driven (`make record-standby-float`, ff_hot, array
 extracted). With the driver array drawn alone, `signoff run
 signoff/driver_array.toml` finds no DRC error in Magic's full rules or the
-kit's KLayout deck, matches LVS, and gives an array gain of 12.83 dB at
-tt, 11.28 dB at ss_hot and 14.45 dB at ff_cold (limit 9 dB). Stability on
+kit's KLayout deck, matches LVS, and gives an array gain of 12.82 dB at
+tt, 11.27 dB at ss_hot and 14.45 dB at ff_cold (limit 9 dB). Stability on
 the extracted array at tt is recorded in `doc/records/stability_extracted.txt`.
 
-The drive bench keeps every device within 1.98 V up to the highest input
-of -3 dBm in modes 6 and 5 at every corner (`pav_rated_dbm`). The power
-bench at tt gives 22.6 dB of small-signal gain and a driver drain swing of
-0.50 V peak at the 1-dB point. The compression row itself is judged on the
+The drive bench keeps every device within 1.98 V up to its highest input
+of -3 dBm in modes 6 and 5 at every corner but ff_cold, where the power
+stage's top device reaches 2.22 V across drain and source at -3 dBm and
+every device stays within 1.98 V up to -6 dBm (`pav_rated_dbm`, sweep
+steps of 3 dB). It also prints the array's DC current at -3 dBm in the top
+mode, 6.43 mA at tt and 7.19 mA at ff_cold (`drv_idc_ma`), at which the
+array's strips and vias are sized. The power bench at tt gives 21.6 dB of
+small-signal gain and a driver drain swing of 0.58 V peak at the 1-dB
+point. The compression row itself is judged on the
 real-number model at ss_hot (section 4), and the model's 1-dB point is
 recorded beside the power bench's at every corner in
 `doc/records/model_vs_transistors.txt` (`make record-model`).
@@ -134,8 +145,10 @@ recorded beside the power bench's at every corner in
 The corner crossings, each block's shortest bench once at six crossings,
 are in `doc/records/crossings.txt` (`make crossings`), and the gain bench
 at ss_cold over 100 mismatch samples is in `doc/records/mismatch_ss_cold.txt`
-(`make mismatch-ss_cold`). Each record names its own run and says whether
-the array was extracted.
+(`make mismatch-ss_cold`). The output network's harmonic rejection at
+each capacitor corner and its cost at tt are in
+`doc/records/harmonic_network.txt` (`make record-harmonic-network`). Each
+record names its own run and says whether the array was extracted.
 
 The table above is the sign-off, with capacitance only. `make record-rc`
 runs the array bench at tt, ss_hot and ff_cold, the gain bench at tt and
@@ -146,13 +159,13 @@ expected silicon figures, given below from that record.
 
 | Figure (bench, corner) | Sign-off, C only | Expected silicon, with R | Allowed difference |
 |---|---|---|---|
-| Array gain (array, tt), dB | 12.83 | 11.60 | 0.3 |
-| Array gain (array, ss_hot), dB | 11.28 | 10.23 | 0.3 |
-| Array gain (array, ff_cold), dB | 14.45 | 13.01 | 0.3 |
-| S21 top mode (gain, tt), dB | 22.55 | 21.31 | 0.5 |
-| S21 top mode (gain, ss_lowrc_hot), dB | 17.08 | 16.02 | 0.5 |
-| Output 1-dB point (power, tt), dBm | 12.83 | 12.33 | 0.5 |
-| S21 in code 000 (gain, tt), dB | -50.68 | -48.91 | |
+| Array gain (array, tt), dB | 12.82 | 11.65 | 0.3 |
+| Array gain (array, ss_hot), dB | 11.27 | 10.27 | 0.3 |
+| Array gain (array, ff_cold), dB | 14.45 | 13.08 | 0.3 |
+| S21 top mode (gain, tt), dB | 21.57 | 20.39 | 0.5 |
+| S21 top mode (gain, ss_lowrc_hot), dB | 16.46 | 15.45 | 0.5 |
+| Output 1-dB point (power, tt), dBm | 13.45 | 13.05 | 0.5 |
+| S21 in code 000 (gain, tt), dB | -50.64 | -49.09 | |
 
 Most of the loss is the kit's contact resistance of 185 ohm for each cut on
 n diffusion, not the wiring, and every input strip of the array already
@@ -289,10 +302,11 @@ results to `doc/records/`, failures included.
 | `make record-rc` | array, gain and power benches with the drawn array extracted with capacitance only and with resistance as well (expected silicon) | `rc_extraction.txt` |
 | `make record-standby-float` | every pin's current at ff_hot with the gain pins low, high and open, the enable low and then high | `standby_float.txt` |
 | `make record-model` | model bench, with its transistor power sweep, at every corner, and each corner's fitted model parameters into `model/params/` | `model_vs_transistors.txt` |
+| `make record-harmonic-network` | linear deck of the output network at tt, ss_hot and ff_cold (capacitors typical, high and low) against the previous network, and the power bench at tt | `harmonic_network.txt` |
 | `make record-code-change` | code change 011 to 100 with 1 ns of skew at ss_cold, both orders | `code_change_ss_cold.txt` |
 | `make plots` | S21 sweep at tt, power and model benches at tt and ss_hot, wake bench at tt and ss_cold | PNG plots in `doc/` |
 
-The code change, S21 sweep and open gain pin benches are configured in
+The code change, S21 sweep, harmonic network and open gain pin benches are configured in
 `mk/records.toml`, which includes `signoff/step_pa.toml`, so they run
 only through these targets and never in `signoff run`.
 
