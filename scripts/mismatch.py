@@ -9,7 +9,7 @@ import os
 import re
 import sys
 
-from crossings import columns
+from crossings import columns, write_record
 
 LINE_PATTERN = re.compile(r"([A-Za-z_][A-Za-z0-9_]*) = (\S+)\Z")
 STEP = "min_step_db"
@@ -141,11 +141,7 @@ def main(argv=None):
     except MismatchError as error:
         print("mismatch.py: %s" % error, file=sys.stderr)
         return 1
-    temporary = args.out + ".part"
-    with open(temporary, "w") as handle:
-        handle.write(text)
-    os.replace(temporary, args.out)
-    return 0
+    return write_record(args.out, text, [], "mismatch.py")
 
 
 if __name__ == "__main__":
