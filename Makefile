@@ -26,12 +26,12 @@ RECORD_CONFIG    = mk/records.toml
 CODE_CHANGE_RUN  = build/code_change/spec/code_change/ss_cold
 PLOT_LANES       = plots-tt plots-ss
 
-.PHONY: all views layout layout-png typical test check signoff record-power-ss_hot \
-	record-stability-extracted record-harmonic-network crossings $(CROSSING_BENCHES:%=crossings-%) mismatch-ss_cold \
+.PHONY: all views layout extracted layout-png typical test check signoff record-power-ss_hot \
+	record-stability-extracted record-harmonic-network record-power-stage-drawn record-drawn-schematic record-drawn-drawn crossings $(CROSSING_BENCHES:%=crossings-%) mismatch-ss_cold \
 	record-standby-float record-rc record-rc-c record-rc-rc record-code-change record-model $(MODEL_CORNERS:%=record-model-%) plots $(PLOT_LANES) clean
 .DELETE_ON_ERROR:
 
-all: views layout typical
+all: views layout extracted typical
 
 # ============================================================================
 # Views
@@ -55,23 +55,51 @@ include mk/gain_ctrl.mk
 
 MAGICRC = $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-layout: build/layout/driver_array.gds
+DRAWN   = driver_array power_stage
+LAYOUTS = $(foreach cell,$(DRAWN),build/layout/$(cell)/$(cell).gds)
 
-# Magic writes every cell it generated beside the top cell, so the folder
-# is emptied first to drop cells of an older revision. Magic exits with 0
-# when the script stops on an error, so its log is read as well.
-build/layout/driver_array.gds: layout/driver_array.tcl
-	rm -rf build/layout
-	mkdir -p build/layout
-	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/driver_array.tcl \
-		< /dev/null > magic.log 2>&1 || { cat magic.log; exit 1; }
-	@if grep -q '^Error' build/layout/magic.log; then cat build/layout/magic.log; exit 1; fi
-	test -s build/layout/driver_array.mag
+layout: $(LAYOUTS)
+
+# The drawn blocks' extractions that the amplifier simulates. A planted
+# layout fault is built with 'make layout' alone, since this extraction
+# refuses a layout that does not match its schematic.
+extracted: build/layout/power_stage/power_stage_merged.spice
+
+# Each block is drawn in its own folder. Magic writes every cell it
+# generated beside the top cell, so the folder is emptied first to drop
+# cells of an older revision. Magic exits with 0 when the script stops on
+# an error, so its log is read as well.
+define magic_layout
+	rm -rf $(dir $@)
+	mkdir -p $(dir $@)
+	cd $(dir $@) && magic -dnull -noconsole -rcfile $(MAGICRC) $(abspath $<) \
+		< /dev/null > magic.log 2>&1 || { cat $(dir $@)magic.log; exit 1; }
+	@if grep -q '^Error' $(dir $@)magic.log; then cat $(dir $@)magic.log; exit 1; fi
+	test -s $(@:.gds=.mag)
 	test -s $@
+endef
 
-layout-png: build/layout/driver_array.gds scripts/layout_png.py
-	python3 scripts/layout_png.py $< doc/driver_array_layout.png \
-		--note "Made by scripts/layout_png.py (make layout-png) from build/layout/driver_array.gds"
+build/layout/driver_array/driver_array.gds: layout/driver_array.tcl
+	$(magic_layout)
+
+build/layout/power_stage/power_stage.gds: layout/power_stage.tcl
+	$(magic_layout)
+
+# The amplifier simulates the power stage from Magic's extraction with the
+# fingers of each row merged into one device and every capacitance kept,
+# since its 960 fingers as single devices slow a transient several times.
+build/layout/power_stage/power_stage_merged.spice: build/layout/power_stage/power_stage.gds \
+		build/netlist/power_stage.spice scripts/merge_fingers.py signoff/power_stage.toml
+	signoff extract signoff/power_stage.toml power_stage > $(dir $@)extract.log 2>&1 \
+		|| { cat $(dir $@)extract.log; exit 1; }
+	python3 scripts/merge_fingers.py build/extracted/power_stage.spice $@ --fingers 120 \
+		--reference build/netlist/power_stage.spice
+
+layout-png: $(LAYOUTS) scripts/layout_png.py
+	@for cell in $(DRAWN); do \
+		python3 scripts/layout_png.py build/layout/$$cell/$$cell.gds doc/$${cell}_layout.png \
+			--note "Made by scripts/layout_png.py (make layout-png) from build/layout/$$cell/$$cell.gds" || exit 1; \
+	done
 
 # ============================================================================
 # Typical corner
@@ -81,7 +109,7 @@ typical: $(TYPICAL)
 
 # Each bench runs in its own folder, so the benches run side by side. The
 # log is printed whole on a failure and without its banner otherwise.
-$(TYPICAL): build/typical/%.txt: views layout
+$(TYPICAL): build/typical/%.txt: views layout extracted
 	@mkdir -p $(dir $@)
 	@echo "== $* at tt"
 	@signoff sim $(CONFIG) $* --corner tt --samples 0 -j 1 --out build/typical/$* > $@.log 2>&1 \
@@ -96,13 +124,13 @@ $(TYPICAL): build/typical/%.txt: views layout
 test:
 	python3 -m unittest discover -s tests -p 'test_*.py'
 
-check: views layout test signoff
+check: views layout extracted test signoff
 
 # Every configuration in signoff/ runs whole. The verdict is each run's last
 # line, and OPEN means that every failure is on the pending list.
 SIGNOFF_CONFIGS = $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-signoff: views layout
+signoff: views layout extracted
 	mkdir -p build
 	@status=0; \
 	for config in $(SIGNOFF_CONFIGS); do \
@@ -130,17 +158,17 @@ echo $$? > $(4).status
 endef
 
 # Transistor power sweep at ss_hot, too long for CI
-record-power-ss_hot: views layout
+record-power-ss_hot: views layout extracted
 	mkdir -p build/records doc/records
 	signoff sim $(CONFIG) power --corner ss_hot --samples 0 > build/records/power_ss_hot.txt 2>&1
-	{ echo "# Generated by 'make record-power-ss_hot' from the power bench at ss_hot (driver_array extracted, other blocks schematic)."; \
+	{ echo "# Generated by 'make record-power-ss_hot' from the power bench at ss_hot (driver_array and power_stage extracted, other blocks schematic)."; \
 	  grep -E '^(idd_ma|p1db_dbm|drv_swing_p1db_v|pae_peak_pct|gain_ss_db) = ' build/signoff/step_pa.sim.power/spec/power/ss_hot/post.log; \
 	} > doc/records/power_ss_hot.txt
 	test $$(grep -c ' = ' doc/records/power_ss_hot.txt) -eq 5
 
 # Shortest bench of each block at every crossing of mk/crossings.toml. Two
 # jobs are enough because the power bench outlasts gain and wake together.
-crossings: views layout
+crossings: views layout extracted
 	rm -rf build/crossings
 	mkdir -p build/crossings doc/records
 	python3 scripts/crossings.py config mk/crossings.toml --base $(CONFIG) --out $(CROSSING_CONFIG)
@@ -157,7 +185,7 @@ $(CROSSING_BENCHES:%=crossings-%): crossings-%:
 # Gain bench at ss_cold over 100 seeded mismatch samples. Exit status 1
 # means that a row missed, which must not stop the record. A crashed sample
 # leaves no figures, so the summary fails on it.
-mismatch-ss_cold: views layout
+mismatch-ss_cold: views layout extracted
 	rm -rf build/mismatch_ss_cold build/mismatch_ss_cold.log
 	mkdir -p build doc/records
 	signoff sim $(CONFIG) gain --corner ss_cold --samples 100 -j 2 \
@@ -166,11 +194,11 @@ mismatch-ss_cold: views layout
 	python3 scripts/mismatch.py build/mismatch_ss_cold/spec/gain --corner ss_cold \
 		--samples 100 --out doc/records/mismatch_ss_cold.txt
 
-# Stability bench at tt with driver_array taken from its extraction
-record-stability-extracted: views layout
+# Stability bench at tt with the drawn blocks taken from their extractions
+record-stability-extracted: views layout extracted
 	mkdir -p build/records doc/records
 	signoff sim $(CONFIG) stability --corner tt --samples 0 > build/records/stability_extracted.txt 2>&1
-	{ echo "# Generated by 'make record-stability-extracted': signoff sim $(CONFIG) stability --corner tt --samples 0, driver_array extracted (capacitance only), tt."; \
+	{ echo "# Generated by 'make record-stability-extracted': signoff sim $(CONFIG) stability --corner tt --samples 0, driver_array and power_stage extracted (capacitance only), tt."; \
 	  grep -E '^(mu_code[1-7]|mu_min) = ' build/signoff/step_pa.sim.stability/spec/stability/tt/post.log; \
 	} > doc/records/stability_extracted.txt
 	test $$(grep -c ' = ' doc/records/stability_extracted.txt) -eq 8
@@ -178,11 +206,11 @@ record-stability-extracted: views layout
 # Every pin's current at ff_hot with the gain pins low, high and open, with
 # the enable low and then high. The record is written whatever the run gave,
 # and an open pin that adds more than 0.1 uA in standby then fails the target.
-record-standby-float: views layout
+record-standby-float: views layout extracted
 	rm -rf build/standby_float
 	mkdir -p build doc/records
 	$(call sim_run,$(RECORD_CONFIG),standby_float,ff_hot,build/standby_float)
-	{ echo "# Generated by 'make record-standby-float': signoff sim $(RECORD_CONFIG) standby_float --corner ff_hot --samples 0 (exit status $$(cat build/standby_float.status)), driver_array extracted (capacitance only), other blocks schematic."; \
+	{ echo "# Generated by 'make record-standby-float': signoff sim $(RECORD_CONFIG) standby_float --corner ff_hot --samples 0 (exit status $$(cat build/standby_float.status)), driver_array and power_stage extracted (capacitance only), other blocks schematic."; \
 	  echo "# Every pin's current counted by its magnitude. low and high drive the gain pins to vss and vdd through 100 ohm, open feeds them from mid supply through 1e15 ohm."; \
 	  echo "# standby_*: enable low, mean over 60 to 95 ns. open_extra_ua is open less low, and may be at most 0.1 uA."; \
 	  echo "# operating_*: enable high from 10 ns, mean over 300 to 395 ns. operating_open_code is the code that seg_on holds with the pins open, and operating_open_extra_ua is open less the driven run of that code."; \
@@ -193,9 +221,10 @@ record-standby-float: views layout
 	python3 scripts/record_limit.py doc/records/standby_float.txt open_extra_ua --max 0.1
 
 # Drawn blocks extracted with resistance against capacitance only, at
-# the runs that scripts/rc_record.py lists. The two lanes run side by side.
+# the runs that scripts/rc_record.py lists for each extraction (it names
+# those not made, with the reason). The two lanes run side by side.
 # A failed run is left for the record, which names it and fails the target.
-record-rc: views layout
+record-rc: views layout extracted
 	rm -rf build/rc
 	mkdir -p build/rc/c build/rc/rc doc/records
 	@for config in $(SIGNOFF_CONFIGS); do \
@@ -205,16 +234,38 @@ record-rc: views layout
 	python3 scripts/rc_record.py record --runs build/rc --out doc/records/rc_extraction.txt
 
 record-rc-c record-rc-rc: record-rc-%:
-	@for run in $$(python3 scripts/rc_record.py runs); do \
+	@for run in $$(python3 scripts/rc_record.py runs --extraction $*); do \
 		config=$${run%%:*}; rest=$${run#*:}; bench=$${rest%%:*}; corner=$${rest#*:}; \
 		if [ $* = c ]; then file=signoff/$$config.toml; else file=build/rc/$$config.toml; fi; \
 		$(call sim_run,$$file,$$bench,$$corner,build/rc/$*/$$bench.$$corner); \
 	done
 
+# The drawn power stage against its schematic in the whole amplifier, at
+# the runs that scripts/drawn_record.py lists, with each run's wall time.
+# The two lanes run side by side.
+record-power-stage-drawn: views layout extracted
+	rm -rf build/drawn
+	mkdir -p build/drawn/schematic build/drawn/drawn doc/records
+	python3 scripts/drawn_record.py config $(CONFIG) build/drawn/step_pa.toml --cell power_stage
+	$(MAKE) --no-print-directory -j2 record-drawn-schematic record-drawn-drawn
+	python3 scripts/drawn_record.py record --runs build/drawn --cell power_stage \
+		--out doc/records/power_stage_drawn.txt \
+		--header "# Generated by 'make record-power-stage-drawn' with scripts/drawn_record.py: signoff sim of each bench below at its corner, --samples 0 -j 1, once with a copy of $(CONFIG) in which power_stage is simulated from its schematic (no wire loads) and once with $(CONFIG), in which it is simulated from its extraction with the fingers of each row merged (capacitance only). driver_array is extracted (capacitance only) in both, other blocks are schematics." \
+		--header "# Cost is the schematic's figure less the drawn one, so a loss is positive. The attempts at the drawing are in doc/records/power_stage_attempts.txt."
+
+record-drawn-schematic record-drawn-drawn: record-drawn-%:
+	@for run in $$(python3 scripts/drawn_record.py runs); do \
+		bench=$${run%%:*}; corner=$${run#*:}; \
+		if [ $* = drawn ]; then file=$(CONFIG); else file=build/drawn/step_pa.toml; fi; \
+		start=$$(date +%s); \
+		$(call sim_run,$$file,$$bench,$$corner,build/drawn/$*/$$bench.$$corner); \
+		echo $$(( $$(date +%s) - start )) > build/drawn/$*/$$bench.$$corner.seconds; \
+	done
+
 # Code change 011 -> 100 at ss_cold with the carrier on, both skew orders.
 # The record is written whatever the run gave, and a failed run then fails
 # the target after the record names its error.
-record-code-change: views layout
+record-code-change: views layout extracted
 	rm -rf build/code_change build/code_change.log
 	mkdir -p build doc/records
 	@start=$$(date +%s); \
@@ -222,7 +273,7 @@ record-code-change: views layout
 		--out build/code_change > build/code_change.log 2>&1; \
 	status=$$?; \
 	echo "== code_change at ss_cold: exit status $$status, $$(( $$(date +%s) - start )) s"; \
-	{ echo "# Generated by 'make record-code-change': signoff sim $(RECORD_CONFIG) code_change --corner ss_cold --samples 0 -j 1 --out build/code_change (exit status $$status), driver_array extracted (capacitance only), other blocks schematic."; \
+	{ echo "# Generated by 'make record-code-change': signoff sim $(RECORD_CONFIG) code_change --corner ss_cold --samples 0 -j 1 --out build/code_change (exit status $$status), driver_array and power_stage extracted (capacitance only), other blocks schematic."; \
 	  echo "# Code 011 -> 100 at 60 ns in mode 3, -10 dBm available at 2.44 GHz. via000: gain0 and gain1 fall 1 ns before gain2 rises. via111: gain2 rises 1 ns first."; \
 	  echo "# dip_db is the deepest envelope dip below the steady level, below_1db_ns the time from the first to the last cycle more than 1 dB low, *_move_mv the largest move of a bias node's cycle mean."; \
 	  grep -E '^via(000|111)_[a-z0-9_]+ = ' $(CODE_CHANGE_RUN)/post.log; \
@@ -237,7 +288,7 @@ record-code-change: views layout
 # fails the target.
 HARMONIC_CORNERS = tt ss_hot ff_cold
 
-record-harmonic-network: views layout
+record-harmonic-network: views layout extracted
 	rm -rf build/harmonic
 	mkdir -p build/harmonic doc/records
 	@for corner in $(HARMONIC_CORNERS); do \
@@ -251,7 +302,7 @@ record-harmonic-network: views layout
 # It runs the transistor power sweep itself. A failed run is left for the
 # record, which names it and then fails the target. Each corner's fitted
 # parameters are kept in model/params.
-record-model: views layout
+record-model: views layout extracted
 	rm -rf build/record_model
 	mkdir -p build/record_model doc/records
 	$(MAKE) --no-print-directory -j3 $(MODEL_CORNERS:%=record-model-%)
@@ -272,22 +323,22 @@ $(MODEL_CORNERS:%=record-model-%): record-model-%:
 # Datasheet plots. The two lanes hold one power run each. A failed run is
 # left for its plot to find, and the power plots come last because they
 # need the model bench's model_sweep.dat.
-plots: views layout
+plots: views layout extracted
 	rm -rf build/plots
 	mkdir -p build/plots doc
 	$(MAKE) --no-print-directory -j2 $(PLOT_LANES)
 	python3 scripts/plots.py s21 --run $(call plot_run_dir,s21_sweep,tt) --out doc/s21_modes_tt.png \
-		--note "Made by scripts/plots.py (make plots) from signoff sim $(RECORD_CONFIG) s21_sweep --corner tt --samples 0, driver_array extracted"
+		--note "Made by scripts/plots.py (make plots) from signoff sim $(RECORD_CONFIG) s21_sweep --corner tt --samples 0, driver_array and power_stage extracted"
 	python3 scripts/plots.py wake --run tt=$(call plot_run_dir,wake,tt) \
 		--run ss_cold=$(call plot_run_dir,wake,ss_cold) --out doc/wake_up.png \
-		--note "Made by scripts/plots.py (make plots) from signoff sim $(CONFIG) wake --corner tt and --corner ss_cold --samples 0, driver_array extracted"
+		--note "Made by scripts/plots.py (make plots) from signoff sim $(CONFIG) wake --corner tt and --corner ss_cold --samples 0, driver_array and power_stage extracted"
 	@for corner in tt ss_hot; do \
 		echo "== power plot at $$corner"; \
 		python3 scripts/plots.py power --config $(CONFIG) --corner $$corner \
 			--run build/plots/power_$$corner/spec/power/$$corner \
 			--model build/plots/model_$$corner/spec/model/$$corner/model_sweep.dat \
 			--out doc/power_sweep_$$corner.png \
-			--note "Made by scripts/plots.py (make plots) from signoff sim $(CONFIG) power and model --corner $$corner --samples 0, driver_array extracted" \
+			--note "Made by scripts/plots.py (make plots) from signoff sim $(CONFIG) power and model --corner $$corner --samples 0, driver_array and power_stage extracted" \
 			|| exit 1; \
 	done
 
