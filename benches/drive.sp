@@ -21,7 +21,7 @@ Rload  rf_out 0 50
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-save i(vdrv) v(src) v(rf_in) v(rf_out) v(xdut.g) v(xdut.d) v(xdut.p) v(xdut.out)
+save i(vdrv) i(vpa) v(src) v(rf_in) v(rf_out) v(xdut.g) v(xdut.d) v(xdut.p) v(xdut.out)
 + v(xdut.xdrv.g0) v(xdut.xdrv.g1) v(xdut.xdrv.g2) v(xdut.xdrv.x0) v(xdut.xdrv.x1) v(xdut.xdrv.x2)
 + v(xdut.xdrv.cg0) v(xdut.xdrv.cg1) v(xdut.xdrv.cg2) v(xdut.xps.mid) v(xdut.xps.sg)
 foreach code 7 6
@@ -48,7 +48,10 @@ foreach code 7 6
     * vdd_drv feeds only the driver's coil and damping resistor, so its
     * current is the array's DC current into d
     let idrv = -i(vdrv)
-    wrdata drive_code{$code}_pav{$pav}.dat rf_out d p out mid sg g0 g1 g2 x0 x1 x2 cg0 cg1 cg2 idrv
+    * vdd_pa feeds only the output network's choke, so its current is the
+    * power stage's DC current into out
+    let ipa = -i(vpa)
+    wrdata drive_code{$code}_pav{$pav}.dat rf_out d p out mid sg g0 g1 g2 x0 x1 x2 cg0 cg1 cg2 idrv ipa
   end
 end
 .endc

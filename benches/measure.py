@@ -413,8 +413,9 @@ DRIVE_CODES = {7: 6, 6: 5}
 DRIVE_LEVELS = [-21, -18, -15, -12, -9, -6, -3]
 DRIVE_NETS = ["rf_out", "d", "p", "out", "mid", "sg", "g0", "g1", "g2",
               "x0", "x1", "x2", "cg0", "cg1", "cg2"]
-DRIVE_COLUMNS = DRIVE_NETS + ["idrv"]
-# Available power at which the array's strips and vias are sized
+DRIVE_COLUMNS = DRIVE_NETS + ["idrv", "ipa"]
+# Available power at which the array's strips and vias and the power
+# stage's straps are sized
 STRIP_DRIVE_DBM = -3
 
 
@@ -423,15 +424,17 @@ def measure_drive(folder):
     worst_at_8dbm = []
     safe_levels = []
     for code, mode in DRIVE_CODES.items():
-        outputs, peak_rows, currents = [], [], []
+        outputs, peak_rows, currents, stage_currents = [], [], [], []
         for level in DRIVE_LEVELS:
             table = read_table(os.path.join(folder, "drive_code%d_pav%d.dat" % (code, level)),
                                DRIVE_COLUMNS)
             outputs.append(dbm(fundamental(table["scale"], table["rf_out"])))
             peak_rows.append(class_peaks(table, code))
             currents.append(1e3 * window_mean(table["scale"], table["idrv"]))
+            stage_currents.append(1e3 * window_mean(table["scale"], table["ipa"]))
         figures["m%d_pout_dbm" % mode] = outputs[-1]
         figures["m%d_drv_idc_ma" % mode] = currents[DRIVE_LEVELS.index(STRIP_DRIVE_DBM)]
+        figures["m%d_ps_idc_ma" % mode] = stage_currents[DRIVE_LEVELS.index(STRIP_DRIVE_DBM)]
         for key, value in peak_rows[-1].items():
             figures["m%d_%s_v" % (mode, key)] = value
 
@@ -447,6 +450,7 @@ def measure_drive(folder):
 
     figures["pout_dbm"] = figures["m6_pout_dbm"]
     figures["drv_idc_ma"] = figures["m6_drv_idc_ma"]
+    figures["ps_idc_ma"] = figures["m6_ps_idc_ma"]
     if None not in worst_at_8dbm:
         figures["stress_8dbm_v"] = max(worst_at_8dbm)
     if all(level is not None for level in safe_levels):

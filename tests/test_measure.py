@@ -433,9 +433,11 @@ class FileTest(unittest.TestCase):
         self.assertIn("column s11r missing", err)
 
     def write_drive(self, skip_column=None):
-        """A drive sweep whose output rises 3 dB a step to 10 dBm and whose
+        """A drive sweep whose output rises 3 dB a step to 10 dBm, whose
         array current, a mean under a 2 mA ripple, is 6 + 0.1 pav mA in mode 6
-        and 4 + 0.1 pav mA in mode 5."""
+        and 4 + 0.1 pav mA in mode 5, and whose power stage current, a mean
+        under a 30 mA ripple, is 40 - 2 pav mA in mode 6 and 30 - 2 pav mA in
+        mode 5."""
         time = np.linspace(0.0, 8e-9, 2001)
         phase = 2 * np.pi * F0 * time
         for code, base in ((7, 6.0), (6, 4.0)):
@@ -446,6 +448,8 @@ class FileTest(unittest.TestCase):
                     columns[name] = np.zeros_like(time)
                 columns["rf_out"] = math.sqrt(2 * 50 * 1e-3 * 10 ** (out / 10)) * np.sin(phase)
                 columns["idrv"] = 1e-3 * (base + 0.1 * level + 2.0 * np.sin(phase))
+                stage = {7: 40.0, 6: 30.0}[code]
+                columns["ipa"] = 1e-3 * (stage - 2.0 * level + 30.0 * np.sin(phase))
                 if skip_column:
                     del columns[skip_column]
                 write_table(self.work.name, "drive_code%d_pav%d.dat" % (code, level), columns)
@@ -466,6 +470,23 @@ class FileTest(unittest.TestCase):
         self.assertAlmostEqual(figures["m6_drv_idc_ma"], 5.7, places=6)
         self.assertAlmostEqual(figures["m5_drv_idc_ma"], 3.7, places=6)
         self.assertAlmostEqual(figures["pout_dbm"], 10.0, places=2)
+
+    def test_drive_bench_prints_stage_current_at_rated_drive(self):
+        self.write_drive()
+        status, figures, err = self.run_drive()
+        self.assertEqual(status, 0, err)
+        # -3 dBm in: 40 + 6 mA in mode 6 and 30 + 6 mA in mode 5, against
+        # 82 mA at the sweep's first level and 52 mA at -9 dBm
+        self.assertAlmostEqual(figures["ps_idc_ma"], 46.0, places=6)
+        self.assertAlmostEqual(figures["m6_ps_idc_ma"], 46.0, places=6)
+        self.assertAlmostEqual(figures["m5_ps_idc_ma"], 36.0, places=6)
+
+    def test_drive_bench_without_stage_current_fails(self):
+        self.write_drive(skip_column="ipa")
+        status, out, err = self.run_main("drive")
+        self.assertEqual(status, 1)
+        self.assertEqual(out, "")
+        self.assertIn("column ipa missing", err)
 
     def test_drive_bench_without_array_current_fails(self):
         self.write_drive(skip_column="idrv")
