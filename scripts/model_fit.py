@@ -364,8 +364,9 @@ def power_parameters(folder):
 
 
 def driver_parameters(folder):
-    """Gain to the power stage gate of every code, and the Rapp curve of the
-    top mode, from the driver into its fixed load."""
+    """Gain to the power stage gate of every code, from the driver into its
+    fixed load, and the Rapp curve of the top mode, from its drive sweep
+    into the power stage itself."""
     # Codes 011 and 100 are both mode 3, which takes their mean gain
     gains = {}
     for code in range(8):

@@ -1,4 +1,4 @@
-* driver.sp    Input network, driver array and interstage into a fixed load
+* driver.sp    Input network, driver array and interstage into the power stage
 .include ../supplies.spice
 
 * Bias and segment controls
@@ -18,9 +18,19 @@ Xis    d p vdd_drv vb_ps 0 interstage_match
 * Power stage input
 * load_r and load_c are the series form of the power stage's input
 * impedance at 2.44 GHz, which scripts/model_fit.py takes from power.sp at
-* the same corner and sets before this deck runs.
-Rgate  p pl {load_r}
+* the same corner and sets before this deck runs. They load the driver in
+* the small-signal runs. The drive sweep is loaded by the power stage
+* itself with its output network, since its input changes with drive:
+* into the fixed load the model read the 1-dB point of the drawn stage
+* 0.31 to 0.53 dB low (tt to ff_cold). stage selects the load, and the
+* other one hangs on 1 Tohm.
+.param stage=0
+Rgate  p pl {load_r + stage*1e12}
 Cgate  pl 0 {load_c}
+Rtie   p pst {1e-3 + (1-stage)*1e12}
+Xps    pst en out 0 power_stage
+Xout   out rf_out vdd_pa 0 output_match
+Rload  rf_out 0 50
 
 * 50 ohm source at the available power pav (dBm)
 * The source's open-circuit amplitude is twice the incident wave.
@@ -44,8 +54,9 @@ foreach code 0 1 2 3 4 5 6 7
   wrdata driver_ac_code{$code}.dat gate_r gate_i
 end
 
-* Drive sweep in the top mode
+* Drive sweep in the top mode, into the power stage
 alterparam code = 7
+alterparam stage = 1
 foreach pav -20 -15 -12 -9 -6 -3 0
   alterparam pav = $pav
   reset
