@@ -16,6 +16,9 @@ CHECKS = [
     ("driver_array", "array", "tt",           "gain_db",     0.3),
     ("driver_array", "array", "ss_hot",       "gain_db",     0.3),
     ("driver_array", "array", "ff_cold",      "gain_db",     0.3),
+    ("power_stage",  "stage", "tt",           "gain_db",     0.5),
+    ("power_stage",  "stage", "ss_hot",       "gain_db",     0.5),
+    ("power_stage",  "stage", "ff_cold",      "gain_db",     0.5),
     ("step_pa",      "gain",  "tt",           "s21_top_db",  0.5),
     ("step_pa",      "gain",  "ss_lowrc_hot", "s21_top_db",  0.5),
     ("step_pa",      "power", "tt",           "p1db_dbm",    0.5),
@@ -24,6 +27,14 @@ CHECKS = [
 
 # Printed beside the checked figures, with no limit
 SHOWN = {"gain": ["s21_mute_db", "span_db"], "power": ["idd_ma"]}
+
+# Runs that are not made, each with its reason. The record prints them as
+# NOT RUN and counts each as a failure, so the target still fails on them.
+NOT_RUN = {
+    ("rc", "power", "tt"): "a transient on the power stage's resistance network ran "
+                           "20 minutes without finishing the first of the power bench's "
+                           "19 drive levels, so the bench would take at least 6 hours",
+}
 
 # Lines of the record above its first table
 HEADER = [
@@ -34,7 +45,8 @@ HEADER = [
     "their schematics.",
     "# C only is the sign-off figure. RC is the expected silicon figure, because most of "
     "the difference is the kit's own contact resistance (185 ohm a cut on n diffusion), "
-    "and every input strip of the array already carries the six cuts that fit.",
+    "and every input strip of the array and every strip of the power stage already "
+    "carries the cuts that fit along it.",
     "",
     "1. Sign-off (C only) against expected silicon (RC)",
 ]
@@ -43,6 +55,7 @@ EXTRACTIONS = ("c", "rc")
 PATIENCE = 3
 SECTION = re.compile(r"^\s*\[\[?\s*([A-Za-z_.]+)\s*\]\]?\s*(#.*)?$")
 PARASITICS = re.compile(r"^(\s*parasitics\s*=\s*)\"[a-z]*\"(.*)$")
+EXTRACTED = re.compile(r"^\s*extracted\s*=")
 
 
 # ============================================================================
@@ -55,6 +68,8 @@ def rc_config_text(text, kind):
     A [[cell]] entry is drawn when it names a layout, and every cell entry
     of an analog configuration is. An entry that sets parasitics has it
     changed, and any other drawn entry gets the key after its first line.
+    A drawn entry loses its own extraction (extracted), which is
+    capacitance only, so that signoff extracts the layout with resistance.
     """
     lines = text.splitlines()
     out = []
@@ -78,6 +93,7 @@ def rc_config_text(text, kind):
             out.extend(entry)
             continue
         drawn_count += 1
+        entry = [item for item in entry if not EXTRACTED.match(item)]
         if any(PARASITICS.match(item) for item in entry):
             out.extend(PARASITICS.sub(r'\1"rc"\2', item) for item in entry)
         else:
@@ -110,13 +126,21 @@ def write_config(source, target):
 # Record
 # ============================================================================
 
-def runs():
-    """Configuration, bench and corner of every run, each once."""
+def runs(extraction=None):
+    """Configuration, bench and corner of every run, each once, leaving out
+    those that are not made with the given extraction."""
     seen = []
     for config, bench, corner, _, _ in CHECKS:
+        if (extraction, bench, corner) in NOT_RUN:
+            continue
         if (config, bench, corner) not in seen:
             seen.append((config, bench, corner))
     return seen
+
+
+def missing(extraction, bench, corner):
+    """What the record prints in place of a figure that no run gave."""
+    return "NOT RUN" if (extraction, bench, corner) in NOT_RUN else "FAILED"
 
 
 def record_text(folder):
@@ -126,6 +150,10 @@ def record_text(folder):
         wanted = sorted({name for _, b, c, name, _ in CHECKS if (b, c) == (bench, corner)})
         wanted += SHOWN.get(bench, [])
         for extraction in EXTRACTIONS:
+            if (extraction, bench, corner) in NOT_RUN:
+                failures.append("%s at %s, %s extraction: NOT RUN, %s"
+                                % (bench, corner, extraction, NOT_RUN[extraction, bench, corner]))
+                continue
             try:
                 figures[extraction, bench, corner] = read_run(
                     os.path.join(folder, extraction), bench, corner, wanted)
@@ -139,10 +167,12 @@ def record_text(folder):
         c_run = figures.get(("c", bench, corner))
         rc_run = figures.get(("rc", bench, corner))
         row = [bench, corner, name]
-        row.append("%.2f" % c_run[name] if c_run else "FAILED")
-        row.append("%.2f" % rc_run[name] if rc_run else "FAILED")
+        row.append("%.2f" % c_run[name] if c_run else missing("c", bench, corner))
+        row.append("%.2f" % rc_run[name] if rc_run else missing("rc", bench, corner))
         if c_run and rc_run:
-            difference = rc_run[name] - c_run[name]
+            # the difference of the figures as printed, so the record reads
+            # consistently and is reproduced from its own table
+            difference = round(rc_run[name], 2) - round(c_run[name], 2)
             row.append("%+.2f" % (round(difference, 2) + 0.0))
             row.append("%.1f" % allowed)
             if abs(difference) > allowed:
@@ -152,7 +182,7 @@ def record_text(folder):
             else:
                 row.append("within")
         else:
-            row += ["-", "%.1f" % allowed, "FAILED"]
+            row += ["-", "%.1f" % allowed, "NOT RUN" if "NOT RUN" in row else "FAILED"]
         table.append(row)
 
     shown = [["Bench", "Corner", "Figure", "C only", "RC"]]
@@ -160,8 +190,9 @@ def record_text(folder):
         for name in SHOWN.get(bench, []):
             c_run = figures.get(("c", bench, corner))
             rc_run = figures.get(("rc", bench, corner))
-            shown.append([bench, corner, name, "%.2f" % c_run[name] if c_run else "FAILED",
-                          "%.2f" % rc_run[name] if rc_run else "FAILED"])
+            shown.append([bench, corner, name,
+                          "%.2f" % c_run[name] if c_run else missing("c", bench, corner),
+                          "%.2f" % rc_run[name] if rc_run else missing("rc", bench, corner)])
 
     lines = HEADER + [""]
     lines += columns(table)
@@ -185,7 +216,8 @@ def main(argv=None):
     config = commands.add_parser("config", help="copy a configuration with resistance extracted")
     config.add_argument("source")
     config.add_argument("target")
-    commands.add_parser("runs", help="print CONFIG:BENCH:CORNER of every run")
+    run_list = commands.add_parser("runs", help="print CONFIG:BENCH:CORNER of every run")
+    run_list.add_argument("--extraction", choices=EXTRACTIONS)
     record = commands.add_parser("record", help="write the record")
     record.add_argument("--runs", required=True)
     record.add_argument("--out", required=True)
@@ -194,7 +226,7 @@ def main(argv=None):
         if args.command == "config":
             write_config(args.source, args.target)
         elif args.command == "runs":
-            for run in runs():
+            for run in runs(args.extraction):
                 print(":".join(run))
         else:
             text, failures = record_text(args.runs)

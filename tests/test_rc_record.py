@@ -22,6 +22,9 @@ C_FIGURES = {
     ("array", "tt"): {"gain_db": 12.7},
     ("array", "ss_hot"): {"gain_db": 11.2},
     ("array", "ff_cold"): {"gain_db": 14.3},
+    ("stage", "tt"): {"gain_db": 9.8},
+    ("stage", "ss_hot"): {"gain_db": 7.4},
+    ("stage", "ff_cold"): {"gain_db": 13.1},
     ("gain", "tt"): {"s21_top_db": 22.4, "s21_mute_db": -55.0, "span_db": 15.3},
     ("gain", "ss_lowrc_hot"): {"s21_top_db": 17.0, "s21_mute_db": -52.0, "span_db": 15.4},
     ("power", "tt"): {"p1db_dbm": 12.9, "s21_db": 22.4, "idd_ma": 25.1},
@@ -63,6 +66,14 @@ class ConfigTest(unittest.TestCase):
         self.assertNotIn("parasitics", data["cell"][1])
         self.assertEqual(data["spice"], {"init": []})
 
+    def test_own_extraction_is_dropped(self):
+        text = rc_record.rc_config_text(
+            '[[cell]]\nname = "a"\nlayout = "a.mag"\nparasitics = "c"\n'
+            'extracted = "a_merged.spice"\n\n[[cell]]\nname = "b"\nextracted = "b.spice"\n', "models")
+        data = tomllib.loads(text)
+        self.assertEqual(data["cell"][0], {"name": "a", "layout": "a.mag", "parasitics": "rc"})
+        self.assertEqual(data["cell"][1], {"name": "b", "extracted": "b.spice"})
+
     def test_analog_cell_gets_the_key(self):
         text = rc_record.rc_config_text('[[cell]]\nname = "a"\nports = "x y"\n', "analog")
         self.assertEqual(tomllib.loads(text)["cell"], [{"name": "a", "parasitics": "rc", "ports": "x y"}])
@@ -96,9 +107,13 @@ class ConfigTest(unittest.TestCase):
 class RecordTest(unittest.TestCase):
 
     def setUp(self):
+        # Every run is made in these cases; NotRunTest covers runs that are not
+        self.not_run = rc_record.NOT_RUN
+        rc_record.NOT_RUN = {}
         self.work = tempfile.TemporaryDirectory()
 
     def tearDown(self):
+        rc_record.NOT_RUN = self.not_run
         self.work.cleanup()
 
     def test_differences_within(self):
@@ -139,6 +154,25 @@ class RecordTest(unittest.TestCase):
 
 
 # The record's figures written back as runs must give the record again
+class NotRunTest(unittest.TestCase):
+
+    def test_run_not_made_fails_with_its_reason(self):
+        saved = rc_record.NOT_RUN
+        rc_record.NOT_RUN = {("rc", "power", "tt"): "too long here"}
+        try:
+            self.assertNotIn(("step_pa", "power", "tt"), rc_record.runs("rc"))
+            self.assertIn(("step_pa", "power", "tt"), rc_record.runs("c"))
+            with tempfile.TemporaryDirectory() as work:
+                write_runs(work, skip=[("rc", "power", "tt")])
+                text, failures = rc_record.record_text(work)
+        finally:
+            rc_record.NOT_RUN = saved
+        self.assertEqual(failures, ["power at tt, rc extraction: NOT RUN, too long here"])
+        self.assertEqual(result_of(text, "power", "tt", "p1db_dbm")[3:],
+                         ["12.90", "NOT", "RUN", "-", "0.5", "NOT", "RUN"])
+        self.assertEqual(result_of(text, "array", "tt", "gain_db")[-1], "within")
+
+
 class CommittedRecordTest(unittest.TestCase):
 
     RECORD = os.path.join(ROOT, "doc", "records", "rc_extraction.txt")
@@ -146,26 +180,31 @@ class CommittedRecordTest(unittest.TestCase):
     def test_generator_reproduces_committed_record(self):
         with open(self.RECORD) as handle:
             committed = handle.read()
+        number = r"(-?[0-9.]+|NOT RUN|FAILED)"
         figures = {}
         for line in committed.splitlines():
-            match = re.match(r"(array|gain|power)\s+(\S+)\s+(\S+)\s+(-?[0-9.]+)\s+(-?[0-9.]+)(\s|$)",
-                             line)
+            match = re.match(r"(array|stage|gain|power)\s+(\S+)\s+(\S+)\s+%s\s+%s(\s|$)"
+                             % (number, number), line)
             if match:
-                figures.setdefault(match.group(1, 2), []).append(
-                    (match.group(3), float(match.group(4)), float(match.group(5))))
+                figures.setdefault(match.group(1, 2), []).append(match.group(3, 4, 5))
         self.assertEqual(len(figures), len(rc_record.runs()))
         with tempfile.TemporaryDirectory() as work:
             for index, extraction in enumerate(rc_record.EXTRACTIONS):
                 os.makedirs(os.path.join(work, extraction))
                 for (bench, corner), rows in figures.items():
+                    values = [(row[0], row[1 + index]) for row in rows]
+                    if any(not re.fullmatch(r"-?[0-9.]+", value) for _, value in values):
+                        continue
                     base = os.path.join(work, extraction, "%s.%s" % (bench, corner))
-                    text = ", ".join("%s=%.2f" % (row[0], row[1 + index]) for row in rows)
+                    text = ", ".join("%s=%s" % item for item in values)
                     with open(base + ".log", "w") as handle:
                         handle.write("%s %s: %s\n" % (bench, corner, text))
                     with open(base + ".status", "w") as handle:
                         handle.write("0\n")
             text, failures = rc_record.record_text(work)
-        self.assertEqual(failures, [])
+        expected = ["%s at %s, %s extraction: NOT RUN, %s" % (bench, corner, extraction, reason)
+                    for (extraction, bench, corner), reason in rc_record.NOT_RUN.items()]
+        self.assertEqual(failures, expected)
         self.assertEqual(text, committed)
 
 
