@@ -27,9 +27,10 @@ bias and the power stage follow the enable alone, so a code change never
 passes through sleep. Code 000 mutes the output with the bias up.
 
 Every figure in this datasheet comes from ngspice on the whole circuit at
-transistor level, with the driver array taken from its Magic extraction
-(capacitance only) and the other blocks from their xschem schematics, unless
-it is marked as the model's. Each figure names the run that made it.
+transistor level, with the driver array and the power stage taken from
+their Magic extractions (capacitance only, the power stage's fingers merged
+by row) and the other blocks from their xschem schematics, unless it is
+marked as the model's. Each figure names the run that made it.
 
 2. Block diagram
 ================
@@ -40,7 +41,7 @@ come from below.
 .. code-block:: text
 
     rf_in -> input_match -> driver_array -> interstage_match -> power_stage -> output_match -> rf_out
-                            [drawn, Magic]
+                            [drawn, Magic]                      [drawn, Magic]
                              ^ seg_on[2:0], pb_drv, vpark        ^ vb_ps       ^ en (stack gate)
               iref -> bias_gen <- en, en_b <- gain_ctrl <- enable, gain[2:0]
 
@@ -67,9 +68,11 @@ The blocks are listed below.
        2 kohm gate feed from vb_ps with a 2 pF decoupling capacitor
      - schematic, coil off core
    * - power_stage
-     - 960 um common-source device under a 1920 um cascode, as repeated
-       480 um instances, stack gate on 4.4 kohm and 1.8 pF
-     - schematic
+     - 960 um common-source device (four rows of 120 fingers of 2 um) under
+       a 1920 um cascode (four rows of 120 fingers of 4 um), each bottom row
+       meeting its top row strip to strip, stack gate on 4.4 kohm and
+       1.8 pF, substrate ring
+     - schematic and Magic layout, extracted
    * - output_match
      - 2.6 nH choke, a 4.8 GHz trap of 0.87 nH and 1.28 pF at the drain, a
        10 pF DC block, and a low-pass section of a 2.9 nH series coil and a
@@ -155,64 +158,64 @@ its operating points of the whole circuit with no carrier.
      - Total (mA)
    * - 000
      - muted
-     - -50.64
+     - -50.97
      - 0.13
      - 0.00
-     - 10.71
-     - 10.84
+     - 10.91
+     - 11.04
    * - 001
      - 1
-     - 6.18
+     - 5.85
      - 0.35
      - 0.83
-     - 10.71
-     - 11.89
+     - 10.91
+     - 12.09
    * - 010
      - 2
-     - 12.28
+     - 11.94
      - 0.35
      - 1.66
-     - 10.71
-     - 12.72
+     - 10.91
+     - 12.92
    * - 011
      - 3
-     - 15.68
+     - 15.34
      - 0.57
      - 2.50
-     - 10.71
-     - 13.78
+     - 10.91
+     - 13.98
    * - 100
      - 3
-     - 15.81
+     - 15.46
      - 0.35
      - 2.50
-     - 10.71
-     - 13.56
+     - 10.91
+     - 13.76
    * - 101
      - 4
-     - 18.18
+     - 17.83
      - 0.57
      - 3.33
-     - 10.71
-     - 14.61
+     - 10.91
+     - 14.81
    * - 110
      - 5
-     - 20.09
+     - 19.73
      - 0.57
      - 4.16
-     - 10.71
-     - 15.44
+     - 10.91
+     - 15.64
    * - 111
      - 6
-     - 21.57
+     - 21.21
      - 0.80
      - 4.99
-     - 10.71
-     - 16.50
+     - 10.91
+     - 16.70
 
 Each segment that is on draws 0.22 mA from vdd in its replica and bias
 branch, so codes 011 and 100 differ in vdd current. They also differ by
-0.13 dB in S21, because one segment of three units and two of one and two
+0.12 dB in S21, because one segment of three units and two of one and two
 units load the drain differently.
 
 5. Electrical characteristics
@@ -274,13 +277,14 @@ rows at each corner. Each figure comes from ``signoff run
 signoff/step_pa.toml`` of this revision, as ``make check`` and CI run it,
 one run of each bench at each corner with mismatch off, and the bench is
 named in the first column. The source is the whole circuit with the driver
-array extracted with capacitance only, except the three model rows. The
+array and the power stage extracted with capacitance only, except the three
+model rows. The
 model's 1-dB point at corners other than ss_hot comes from ``make
 record-model`` of this revision (section 5.4), since the sign-off judges it
 at ss_hot only. These are the sign-off
-figures. The expected silicon figures, with the array's resistance
-extracted as well, are about 1.2 dB lower in gain and are given in section
-5.5.
+figures. The expected silicon figures, with the drawn blocks' resistance
+extracted as well, are about 2.8 dB lower in S21 at tt and are given in
+section 5.5.
 
 .. list-table::
    :header-rows: 1
@@ -298,138 +302,138 @@ extracted as well, are about 1.2 dB lower in gain and are given in section
    * - S21, top mode (gain), dB
      - >= 12
      - extracted
-     - 21.57
-     - 19.22
-     - 21.05
-     - 21.53
-     - 24.05
-     - 16.46
+     - 21.21
+     - 18.89
+     - 20.74
+     - 21.15
+     - 23.78
+     - 16.21
    * - Gain span (gain), dB
      - >= 8
      - extracted
-     - 15.39
+     - 15.36
+     - 15.34
+     - 15.34
      - 15.38
-     - 15.37
-     - 15.40
-     - 15.38
-     - 15.54
+     - 15.36
+     - 15.52
    * - Least mode step (gain), dB
      - >= 0.1
      - extracted
+     - 1.477
+     - 1.480
      - 1.482
-     - 1.487
-     - 1.487
-     - 1.474
-     - 1.472
-     - 1.493
+     - 1.470
+     - 1.469
+     - 1.489
    * - S21, code 000 (gain), dB
      - <= -40
      - extracted
-     - -50.64
-     - -52.19
-     - -50.94
-     - -51.44
-     - -48.70
-     - -54.00
+     - -50.97
+     - -52.48
+     - -51.22
+     - -51.80
+     - -48.96
+     - -54.22
    * - S11, worst mode (gain), dB
      - <= -8
      - extracted
-     - -21.33
-     - -18.46
-     - -18.19
+     - -21.27
+     - -18.48
+     - -18.21
      - -16.37
-     - -15.54
+     - -15.53
      - -16.28
    * - Rollett mu, 0.1 to 10 GHz (stability)
      - > 1
      - extracted
-     - 1.0021
+     - 1.0011
+     - 1.0008
+     - 1.0008
+     - 1.0016
+     - 1.0017
      - 1.0014
-     - 1.0015
-     - 1.0031
-     - 1.0031
-     - 1.0026
    * - Wake-up (wake), ns
      - <= 500
      - extracted
-     - 194
-     - 243
-     - 281
-     - 155
-     - 161
-     - 188
+     - 198
+     - 248
+     - 289
+     - 158
+     - 165
+     - 193
    * - Output power at -3 dBm in (drive), dBm
      - >= 8
      - extracted
-     - 14.98
-     - 12.98
-     - 14.14
-     - 15.42
-     - 16.24
-     - 11.80
+     - 15.06
+     - 13.17
+     - 14.26
+     - 15.49
+     - 16.37
+     - 11.96
    * - Output 1-dB point (power), dBm
      - >= 8
      - extracted
-     - 13.45
-     - 11.68
-     - 13.26
-     - 13.37
-     - 12.68
-     - 10.90
+     - 13.93
+     - 12.36
+     - 13.65
+     - 13.68
+     - 13.00
+     - 11.64
    * - Second harmonic at 8 dBm out (power), dBc
      - <= -30
      - extracted
-     - -43.6
-     - -39.2
-     - -38.8
-     - -42.6
-     - -42.8
-     - -41.1
+     - -44.1
+     - -39.3
+     - -39.1
+     - -43.5
+     - -43.8
+     - -41.8
    * - Third harmonic at 8 dBm out (power), dBc
      - <= -30
      - extracted
-     - -48.4
-     - -46.4
-     - -44.9
-     - -50.8
-     - -50.5
-     - -43.9
+     - -49.0
+     - -49.0
+     - -49.1
+     - -48.7
+     - -46.6
+     - -43.2
    * - Output 1-dB point (model), dBm
      - >= 8 at ss_hot
      - model
-     - 13.33
-     - 11.54
-     - 13.11
-     - 13.54
-     - 12.52
-     - 10.78
+     - 14.07
+     - 12.47
+     - 13.71
+     - 13.86
+     - 12.86
+     - 11.87
    * - Model 1-dB point less transistors (model), dB
      - <= 0.5
      - model
-     - 0.120
+     - 0.139
+     - 0.105
+     - 0.060
+     - 0.175
      - 0.145
-     - 0.152
-     - 0.170
-     - 0.154
-     - 0.124
+     - 0.229
    * - Model S21 error, six modes (model), dB
      - <= 1
      - model
      - 0.065
-     - 0.057
+     - 0.058
      - 0.062
      - 0.077
      - 0.072
-     - 0.086
+     - 0.085
    * - Power sweep reference error (power), dB
      - <= 0.05
      - extracted
-     - 0.001
-     - 0.001
-     - 0.006
-     - 0.001
-     - 0.001
-     - 0.001
+     - 0.002
+     - 0.002
+     - 0.002
+     - 0.003
+     - 0.004
+     - 0.003
 
 S11 is a stretch row of the specification and gates nothing. The model's
 1-dB point is judged at ss_hot only, where the specification states the
@@ -454,7 +458,7 @@ comes from the same sign-off run.
      - Corner and source
    * - Standby current, enable low, every pin (wake)
      - <= 2 uA
-     - 0.298 uA
+     - 0.299 uA
      - ff_hot, extracted
    * - Supply current at 8 dBm out (power)
      - <= 30 mA
@@ -462,19 +466,19 @@ comes from the same sign-off run.
      - tt, extracted
    * - Peak PAE, top mode (power)
      - >= 20 %
-     - 33.5 %
+     - 33.3 %
      - tt, extracted (stretch row)
    * - Largest device voltage at 8 dBm, modes 6 and 5 (drive)
      - <= 1.98 V
-     - 1.501 V
+     - 1.513 V
      - ff_hot, extracted
    * - Largest device voltage at 8 dBm, modes 6 and 5 (drive)
      - <= 1.98 V
-     - 1.429 V
+     - 1.441 V
      - ff_cold, extracted
    * - Least mode step over 10 mismatch samples (gain)
      - >= 0.1 dB
-     - 1.444 dB
+     - 1.439 dB
      - tt, extracted
    * - Failed checks of the logic bench (logic)
      - 0
@@ -495,7 +499,16 @@ comes from the same sign-off run.
 
 The driver array alone (``signoff run signoff/driver_array.toml``) has no
 DRC error, matches LVS, and gives 12.82 dB of voltage gain into its
-interstage load at tt, 11.27 dB at ss_hot and 14.45 dB at ff_cold.
+interstage load at tt, 11.27 dB at ss_hot and 14.45 dB at ff_cold. The
+power stage alone (``signoff run signoff/power_stage.toml``) has no DRC
+error in either deck, matches LVS, catches its planted layout fault (one
+bottom row's p strap left out), and gives 9.87 dB of voltage gain from its
+gate into 27.7 ohm at tt, 7.41 dB at ss_hot and 13.14 dB at ff_cold (limit
+5.5 dB). In the whole amplifier at tt the drawn stage costs 0.58 dB of S21
+against its schematic (21.21 against 21.79 dB), more than the 0.5 dB
+allowed, and raises the 1-dB point by 0.67 dB (13.93 against 13.26 dBm)
+(``make record-power-stage-drawn``, ``doc/records/power_stage_drawn.txt``,
+design note 34).
 
 The standby current is the sum of the currents of every pin (vdd, vdd_drv,
 vdd_pa, iref, enable, the three gain pins and both RF pins, each by its
@@ -505,7 +518,7 @@ magnitude) over 60 to 95 ns with the enable low, with the gain code held at
 Open gain pins are covered by ``make record-standby-float``
 (``doc/records/standby_float.txt``), one run of ``signoff sim
 mk/records.toml standby_float --corner ff_hot --samples 0`` with the driver
-array extracted. It sums the same pin currents with the gain pins driven
+array and the power stage extracted. It sums the same pin currents with the gain pins driven
 low, driven high and open, first with the enable low and then with the
 enable high. An open pin is fed from mid supply through 1e15 ohm. The
 record's figures are given below.
@@ -520,14 +533,14 @@ record's figures are given below.
      - Pins open
      - Open pin
    * - low (standby)
-     - 0.298 uA
-     - 0.298 uA
-     - 0.298 uA
+     - 0.299 uA
+     - 0.299 uA
+     - 0.299 uA
      - 0.99 V
    * - high (operating)
-     - 12.90 mA
-     - 20.00 mA
-     - 20.05 mA
+     - 13.23 mA
+     - 20.33 mA
+     - 20.38 mA
      - 0.93 V
 
 With the enable low an open gain pin adds 0.04 nA, and the record target
@@ -557,47 +570,53 @@ at the same corner.
      - Transistors (dBm)
      - Model less transistors (dB)
    * - tt
-     - 13.33
-     - 13.45
-     - -0.12
+     - 14.07
+     - 13.93
+     - +0.14
    * - ss_hot
-     - 11.54
-     - 11.68
-     - -0.14
+     - 12.47
+     - 12.36
+     - +0.10
    * - ss_cold
-     - 13.11
-     - 13.26
-     - -0.15
+     - 13.71
+     - 13.65
+     - +0.06
    * - ff_hot
-     - 13.54
-     - 13.37
-     - +0.17
+     - 13.86
+     - 13.68
+     - +0.18
    * - ff_cold
-     - 12.52
-     - 12.68
+     - 12.86
+     - 13.00
      - -0.15
    * - ss_lowrc_hot
-     - 10.78
-     - 10.90
-     - -0.12
+     - 11.87
+     - 11.64
+     - +0.23
 
-Every difference lies within 0.17 dB, the largest at ff_hot, where the
-fast corner compresses slowly with drive. The transistor figure is read
-from input steps of 1 dB and the model's from steps of 0.01 dB.
+Every difference lies within 0.23 dB, the largest at ss_lowrc_hot. The
+model's driver curve is fitted from a drive sweep into the power stage
+itself, since a fixed load at its gate read the drawn stage's 1-dB point up
+to 0.53 dB low (design note 38). The transistor figure is read from input
+steps of 1 dB and the model's from steps of 0.01 dB.
 
 5.5 Expected silicon figures with resistance
 --------------------------------------------
 
-Sign-off extracts the drawn array with capacitance only, so the wiring that
-carries bias or supply current is sized by hand, with its current, width,
-vias and drop beside it in ``layout/driver_array.tcl``. ``make record-rc``
-runs the benches below once with the configurations in ``signoff/`` and
-once with copies that extract the array's resistance as well, and
-``doc/records/rc_extraction.txt`` keeps both. The figures with resistance
-are the expected silicon figures, and those with capacitance only are the
-sign-off figures of section 5.2. Both are given below, from the record's
-runs of ``signoff sim`` with ``--samples 0`` (driver array extracted, other
-blocks schematic).
+Sign-off extracts the drawn blocks with capacitance only, so the wiring
+that carries bias or supply current is sized by hand, with its current,
+width, vias and drop beside it in ``layout/driver_array.tcl`` and
+``layout/power_stage.tcl``. ``make record-rc`` runs the benches below once
+with the configurations in ``signoff/`` and once with copies that extract
+the drawn blocks' resistance as well, and ``doc/records/rc_extraction.txt``
+keeps both. The figures with resistance are the expected silicon figures,
+and those with capacitance only are the sign-off figures of section 5.2.
+Both are given below, from the record's runs of ``signoff sim`` with
+``--samples 0`` (both drawn blocks extracted, other blocks schematic). The
+power bench is not run with resistance: its transients on the power
+stage's resistance network did not finish the first of 19 drive levels in
+20 minutes, so the bench would take at least 6 hours, and the record lists it
+as not run.
 
 .. list-table::
    :header-rows: 1
@@ -623,38 +642,57 @@ blocks schematic).
      - 13.08
      - -1.37
      - 0.3
-   * - S21, top mode (gain, tt), dB
-     - 21.57
-     - 20.39
+   * - Stage gain (stage, tt), dB
+     - 9.87
+     - 8.81
+     - -1.06
+     - 0.5
+   * - Stage gain (stage, ss_hot), dB
+     - 7.41
+     - 6.36
+     - -1.05
+     - 0.5
+   * - Stage gain (stage, ff_cold), dB
+     - 13.14
+     - 11.96
      - -1.18
      - 0.5
+   * - S21, top mode (gain, tt), dB
+     - 21.21
+     - 18.45
+     - -2.76
+     - 0.5
    * - S21, top mode (gain, ss_lowrc_hot), dB
-     - 16.46
-     - 15.45
-     - -1.01
+     - 16.21
+     - 13.15
+     - -3.06
      - 0.5
    * - Output 1-dB point (power, tt), dBm
-     - 13.45
-     - 13.05
-     - -0.40
-     - 0.5
+     - 13.93
+     - not run
+     -
+     -
    * - S21, code 000 (gain, tt), dB
-     - -50.64
-     - -49.09
-     - 
-     - 
+     - -50.97
+     - -51.01
+     -
+     -
 
 Most of the loss lies in the diffusion contacts rather than the wiring. At
-tt the input devices' sources sit 7.7 to 9.1 mV above the vss port, and at
-most 0.8 mV of that lies in the strap and its vias. The rest is the kit's
-contact resistance of 185 ohm for each cut on n diffusion, and every input
-strip already carries the six cuts that fit along it (design note 18).
-Silicon will show this loss, so the array's gain and the top-mode S21 are
-expected about 1.2 dB below the sign-off figures. The 1-dB point stays
-within its allowance, but every gain figure loses more than it is allowed,
-and those misses stay in the record. With resistance the top mode keeps
-15.45 dB at ss_lowrc_hot, above the 15 dB of the crossing row and the 12 dB
-of the specification, and code 000 keeps -49.1 dB at tt.
+tt the array's input devices' sources sit 7.7 to 9.1 mV above the vss port,
+and at most 0.8 mV of that lies in the strap and its vias (design note 18).
+In the power stage at 2.44 GHz the bottom sources swing 0.023 of the gate
+drive, about 0.16 ohm of source resistance, of which the diffusion
+contacts, six a 2 um strip at 185 ohm a cut, give 0.13 ohm, and the bottom
+gates see 0.97 of p (design note 37, from the layout before its gap-side
+gate heads were taken off). Every input strip of the array carries the six
+cuts that fit along it, and every strip of the power stage those that the
+kit's generator draws, so silicon will show this loss: the top-mode S21 is
+expected about 2.8 dB below the sign-off figure at tt and 3.1 dB below at
+ss_lowrc_hot, where it keeps 13.15 dB, above the specification's 12 dB
+but under the 15 dB of the project's crossing row. Every gain figure loses
+more than it is allowed, and those misses stay in the record and in
+``signoff/pending``. Code 000 keeps -51.0 dB at tt.
 
 5.6 Harmonics at the output
 ---------------------------
@@ -665,8 +703,8 @@ pF at rf_out) takes the third. The power bench reads both harmonics of
 rf_out in the top mode at 8 dBm out, interpolated between the input levels
 of its sweep, and the project rows ``h2_output`` and ``h3_output`` hold each
 at -30 dBc or less at every corner. The figures below come from the
-sign-off run of section 5.2 (power bench, driver array extracted, other
-blocks schematic).
+sign-off run of section 5.2 (power bench, driver array and power stage
+extracted, other blocks schematic).
 
 .. list-table::
    :header-rows: 1
@@ -682,23 +720,23 @@ blocks schematic).
      - ss_lowrc_hot
    * - Second harmonic, dBc
      - <= -30
-     - -43.6
-     - -39.2
-     - -38.8
-     - -42.6
-     - -42.8
-     - -41.1
+     - -44.1
+     - -39.3
+     - -39.1
+     - -43.5
+     - -43.8
+     - -41.8
    * - Third harmonic, dBc
      - <= -30
-     - -48.4
-     - -46.4
-     - -44.9
-     - -50.8
-     - -50.5
-     - -43.9
+     - -49.1
+     - -49.0
+     - -49.1
+     - -48.7
+     - -46.6
+     - -43.2
 
-At 8 dBm out the second harmonic is thus at most -30.8 dBm and the third
-at most -35.9 dBm at rf_out. The harmonics of a board's filter and
+At 8 dBm out the second harmonic is thus at most -31.1 dBm and the third
+at most -35.2 dBm at rf_out. The harmonics of a board's filter and
 antenna are not included.
 
 ``make record-harmonic-network`` (``doc/records/harmonic_network.txt``)
@@ -732,9 +770,11 @@ trap's coil at Q = 10 at 4.88 GHz. Against the previous high-pass network
      - 12.0
      - 0.47
 
-In the same record the whole amplifier at tt, on transistors, loses 0.98
-dB of S21 (21.57 against 22.55 dB) and gains 0.62 dB of 1-dB point (13.45
-against 12.83 dBm) against the previous network, and its harmonics at 8
+In the same record, made before the power stage was drawn (with its
+schematic of 2 um top fingers and estimated wire loads), the whole
+amplifier at tt, on transistors, loses 0.98 dB of S21 (21.57 against 22.55
+dB) and gains 0.62 dB of 1-dB point (13.45 against 12.83 dBm) against the
+previous network, and its harmonics at 8
 dBm out fall from -11.8 to -43.6 dBc and from -29.7 to -48.4 dBc. Above 4
 GHz rf_out sees the shunt capacitor, so the least Rollett mu now lies at
 10 GHz (section 5.2, design note 28).
@@ -763,6 +803,15 @@ are shown below at tt and ss_cold (``make plots``, wake bench, extracted).
 The drawn driver array is shown below (``make layout-png``).
 
 .. image:: driver_array_layout.png
+
+The drawn power stage is shown below (``make layout-png``). Its four bottom
+rows (p) and four top rows (stack gate) run across the left part, each
+bottom row meeting its top row across a 0.8 um gap, with the nine metal5
+stripes of vss and out over them, the vss bar and the p bar below and the
+out bar above. The 1.8 pF stack gate capacitor stands at the right, its
+4.4 kohm resistor above it, and the substrate ring surrounds the block.
+
+.. image:: power_stage_layout.png
 
 7. Real-number model
 ====================
@@ -820,11 +869,12 @@ cells. Its simulations are listed below in the order in which they run.
        drive sweep of 15 points from a current source at the drain, to 9 dB
        or more of compression, for the table and the current terms.
    * - ``benches/model/driver.sp``
-     - Input network, driver array and interstage from a 50 ohm source,
-       loaded at the gate by a fixed resistor and capacitor in series equal
-       to the power stage's input impedance at 2.44 GHz from ``power.sp``:
-       the gain to the gate of every code (AC), and a drive sweep from -20
-       to 0 dBm in the top mode for the Rapp curve.
+     - Input network, driver array and interstage from a 50 ohm source:
+       the gain to the gate of every code (AC), loaded at the gate by a
+       fixed resistor and capacitor in series equal to the power stage's
+       input impedance at 2.44 GHz from ``power.sp``, and a drive sweep
+       from -20 to 0 dBm in the top mode for the Rapp curve, loaded by the
+       power stage itself with its output network (design note 38).
    * - ``benches/model/wake.sp``
      - The whole circuit after an enable edge, with no carrier: each
        stage's delay and time constant and the standby current.
@@ -869,7 +919,7 @@ The model bench prints the figures below.
    * - ``fit_driver_rms_db``
      - weighted rms miss of the driver's Rapp curve
    * - ``load_r_ohm``, ``load_c_pf``
-     - fixed load of the driver deck
+     - fixed load of the driver deck's small-signal runs
 
 The bench stops with an error when a simulation fails, when the power
 stage's input impedance is not capacitive, when its sweep compresses by
@@ -917,13 +967,14 @@ corner).
 The drive bench drives the amplifier in modes 6 and 5 at every corner up to
 -3 dBm available from a 50 ohm source, in steps of 3 dB. Every device stays
 within its 1.98 V rating up to -3 dBm at tt, ss_hot, ss_cold, ff_hot and
-ss_lowrc_hot. At ff_cold the power stage's top device reaches 2.22 V across
-drain and source at -3 dBm in mode 6 (16.2 dBm out) and 2.05 V in mode 5,
-and every device stays within its rating up to -6 dBm (``pav_rated_dbm``).
+ss_lowrc_hot. At ff_cold the power stage's top device reaches 2.03 V across
+drain and source at -3 dBm in mode 6 (16.4 dBm out), while mode 5 stays
+within its rating (1.88 V), and every device stays within its rating up to
+-6 dBm (``pav_rated_dbm``).
 The largest safe input is therefore -6 dBm at every corner, and inputs
 between -6 and -3 dBm are safe at every corner but ff_cold (design note
 31). Higher inputs were not simulated and are not covered. At 8 dBm out
-the largest device voltage is 1.501 V at ff_hot and 1.429 V at ff_cold
+the largest device voltage is 1.513 V at ff_hot and 1.441 V at ff_cold
 (drive bench, sign-off run of section 5.2).
 
 9. Gain changes while transmitting
@@ -1020,5 +1071,5 @@ amplifier with digital gain control in 0.13 um CMOS (chapter 3, section
      - real-number model fitted at every corner for chip simulations.
 
 The reference design measured 22.4 to 31 dB of power gain over its six modes
-(its table 4.6). The step PA has 15.4 dB of span from 6.2 to 21.6 dB at tt,
+(its table 4.6). The step PA has 15.4 dB of span from 5.8 to 21.2 dB at tt,
 since its modes are evenly spaced in units rather than in width.

@@ -496,3 +496,97 @@ previous network passed it to the load. These two are the likely causes;
 neither was run apart from the other. No limit of the
 specification is stated beyond 8 dBm out, and the stack was not changed:
 the datasheet now gives -6 dBm as the largest safe input at every corner.
+
+32. Power stage strips drawn without their metal
+================================================
+
+The first drawing of the power stage passed DRC but failed LVS with 973
+nets in the layout against 6 in the schematic: every finger's source and
+drain stood alone. The rows were generated with ``viasrc 0 viadrn 0``, which
+leaves each strip as local interconnect without mcon or metal1, so the
+metal1 and via1 drawn over the strips touched nothing. The rows are now
+generated with ``viasrc 100 viadrn 100``, which gives each strip its mcon
+and metal1, and LVS matches.
+
+33. mid joined only strip by strip
+==================================
+
+With the strips contacted, LVS still counted 960 devices in the layout
+against two in the schematic, because each metal1 link joined one bottom
+row's drain strip to one top row's source strip and nothing joined the
+links to each other: every finger pair had its own mid. A metal2 line
+along the middle of each pair gap now takes every link through a via1 and
+runs to a metal3 trunk at the left end, and the fingers merge into one
+bottom and one top device.
+
+34. Gate straps in the pair gaps cost 1.7 dB of S21
+===================================================
+
+At 0.15 um the kit's generator puts each finger's gate contact at
+alternate ends, so half of every row's heads face the gap where its
+bottom row meets its top row. Strapping those heads on metal2 along the
+gap, over the mid links, put 86 fF from mid to p and 190 fF from p to vss,
+and the drawn stage cost 1.71 dB of S21 at tt against its schematic
+(21.79 dB); the mid-to-p capacitance alone cost 1.05 dB as feedback around
+the bottom device. The heads on the gap side are now taken off each row
+after the generator draws it (the row is flattened in place), every finger
+gets a head on its row's outer side instead, and the gap holds only the
+fingers' end caps, the mid links and the mid line. Over seven attempts
+(``doc/records/power_stage_attempts.txt``) the cost fell to 0.58 dB, with
+23 fF from mid to p and 130 fF from p to vss, most of it the outer heads,
+their stubs and their strap. The 0.5 dB allowance is missed and stays on
+``signoff/pending``.
+
+35. Latch-up distance across the stage
+======================================
+
+With the substrate ring alone around the stage, Magic's DRC reported 500
+points of n diffusion more than 15 um from a p tap (LU.2), since the rows
+are 58 um long and the array 40 um tall. Tap rows now run beside the
+outer p straps at the bottom and top of the array and between the two
+middle bottom rows, tied to the ring on metal1 under the trunks, and every
+diffusion lies within 15 um of one.
+
+36. A planted layout fault refused by the build
+===============================================
+
+The first planted fault of the power stage (the p strap of one bottom row
+left out) was reported as no catch, because ``make layout`` also built the
+merged extraction, which runs the layout against its schematic and
+stopped the build. ``make layout`` now draws the blocks alone, and the
+merged extraction is the ``extracted`` target, which ``make``, ``make
+check`` and every bench target build after it; the fault is caught by LVS.
+
+37. Power stage with resistance extracted
+=========================================
+
+With resistance extracted, the power stage alone loses 1.1 dB of gain at
+tt (``signoff/power_stage.toml``, stage bench) and costs the amplifier 1.6
+dB of S21 at tt against capacitance only, against 0.5 dB allowed
+(``make record-rc``). Probes of the extraction at 2.44 GHz put the bottom
+gates at 0.97 of p and the sources at 0.023 of it, about 0.16 ohm of
+source resistance, of which the diffusion contacts, six a 2 um strip at
+185 ohm a cut, give 0.13 ohm. Trunks of 1.2 um and a 1.8 um bar on p
+instead of 0.6 um and 0.7 um gained 0.13 dB of the stage's gain with
+resistance, and a wider sg path to its capacitor nothing. The rest is the
+kit's contact and diffusion resistance under every strip, which the rows
+already contact as fully as the generator draws; the figures with
+resistance are given as the expected silicon, and the row stays on
+``signoff/pending``.
+
+38. Model compression read low with the drawn stage
+===================================================
+
+With the drawn power stage, the model's 1-dB point fell 0.31 to 0.53 dB
+under the transistors' (model bench, tt to ff_cold), over the 0.5 dB of
+the ``model_p1db_error`` row at ff_cold, where it had been 0.12 to 0.17
+dB with the stage's schematic. The transistors' own 1-dB point rose by
+about 0.7 dB with the drawn stage, while the model's driver was fitted
+into a fixed resistor and capacitor equal to the stage's small-signal
+input impedance, which does not follow the stage's input as it is driven
+toward compression. The driver's drive sweep now runs into the power
+stage itself with its output network (``benches/model/driver.sp``), and
+the small-signal runs keep the fixed load; the error is 0.14 dB at tt and
+0.15 dB at ff_cold. The model bench took 299 s at tt and at ff_cold, each
+run beside three other benches, against about 3.1 minutes of one core
+before.

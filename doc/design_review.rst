@@ -14,7 +14,8 @@ specification and the plan, and it was fixed before any block was drawn. A
 second reading of the plan and the specification added R8, and a reading of
 the re-sized power stage and the drawn array added R9 to R12. A reading of
 the signed-off design added R13 to R18, and a reading of the plan's repairs
-added R22. A reading of the repaired design added R24 to R31, and a reading
+added R19 to R23, of which R19 and R23, on a back-off mode not yet built,
+are left out of the table. A reading of the repaired design added R24 to R31, and a reading
 of the plan for its harmonics, strip vias and model added R32 to R38. The
 findings on the model (R28 to R31 and R35 to R38) are not yet mended and
 are left out of the table. The table below keeps each finding with its failing case, its
@@ -149,7 +150,7 @@ severity, the fix and the test or run that covers it.
      - ff_hot, 1.98 V, enable low with code 111 held. Each gain pin's
        always-on pull-down sinks 8.7 uA, so the amplifier draws 25.6 uA
        against the 2 uA row, and the wake bench summed only vdd, vdd_drv,
-       vdd_pa and iref (0.298 uA).
+       vdd_pa and iref (0.299 uA).
      - high
      - No pull-down on a gain pin, since the decoder gates every gain bit
        with the enable. Standby sums the current of every pin, each by its
@@ -221,6 +222,36 @@ severity, the fix and the test or run that covers it.
        linearization comes later.
      - ``p1db_transistors`` row at every corner, LVS of the drawn array,
        and ``tests/test_model_fit.py`` for the flat holds.
+   * - R20
+     - Magic extracts every finger of the power stage as its own device
+       (1,440 in the plan, 960 as drawn with 4 um top fingers), so the
+       power bench on that extraction would run several times longer than
+       on the schematic, near 50 minutes a corner.
+     - high
+     - The amplifier simulates Magic's extraction with the fingers of each
+       row merged into one device and every capacitor kept
+       (``scripts/merge_fingers.py``, given to signoff as ``extracted``),
+       and one power bench run at tt was timed on it before the stage
+       landed.
+     - ``doc/records/power_stage_drawn.txt`` (wall time of the power bench
+       on the schematic and on the drawn stage), the LVS of the merged
+       netlist that signoff runs for ``extracted``, and
+       ``tests/test_merge_fingers.py``.
+   * - R21
+     - ff_cold, -3 dBm in. The stage draws about 55 mA of DC and 100 to
+       120 mA at its peak, twice the current its straps were planned for,
+       and 0.5 ohm of source resistance alone costs 0.5 dB.
+     - medium
+     - The drive bench prints the stage's DC current at -3 dBm
+       (``ps_idc_ma``, 50.9 mA at ff_cold in code 111), and the layout
+       script sizes every level of the source and drain paths for it
+       against the kit's electromigration limits, with 0.078 ohm of wiring
+       from the strips to the vss pin by hand.
+     - The sizing comment in ``layout/power_stage.tcl``, the stage's DRC
+       and LVS (``signoff/power_stage.toml``), ``tests/test_measure.py``
+       for ``ps_idc_ma``, and ``make record-rc``, where the stage with
+       resistance costs 1.6 dB of S21 at tt, most of it the diffusion
+       contacts under the strips (design note 37).
    * - R22
      - ff_cold. One Rapp curve for the power stage reads the model's 1-dB
        point 0.55 dB above the transistors, because the stage compresses

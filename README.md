@@ -23,7 +23,7 @@ The signal path and its controls are shown below.
 
 ```
  rf_in -> input_match -> driver_array -> interstage_match -> power_stage -> output_match -> rf_out
-                         [drawn, Magic]
+                         [drawn, Magic]                      [drawn, Magic]
                           ^  seg_on[2:0], pb_drv, vpark         ^ vb_ps       ^ en (stack gate)
            iref -> bias_gen <- en, en_b <- gain_ctrl <- enable, gain[2:0]
 ```
@@ -35,22 +35,25 @@ The signal path and its controls are shown below.
 | input_match | `xschem/input_match.sch` | series coil, shunt MIM capacitor, 200 ohm shunt | no, coil off core |
 | driver_array | `xschem/driver_array.sch`, drawn in `layout/driver_array.tcl` | six unit cascode pairs in segments of 1, 2 and 3, with per-segment coupling, switched bias branch, replica of two unit fingers in the row between dummy slots, cascode gate inverter and source park clamp | yes, Magic |
 | interstage_match | `xschem/interstage_match.sch` | load coil, damping resistor, 6.4 pF coupling MIM capacitor, 2 kohm gate feed from vb_ps with a 2 pF decoupling capacitor | no, coil off core |
-| power_stage | `xschem/power_stage.sch` | 960 um common-source device (2 x 480 um) under a 1920 um cascode (4 x 480 um), stack gate resistor and 1.8 pF capacitor | no |
+| power_stage | `xschem/power_stage.sch`, drawn in `layout/power_stage.tcl` | 960 um common-source device (four rows of 120 fingers of 2 um) under a 1920 um cascode (four rows of 120 fingers of 4 um), stack gate resistor and 1.8 pF capacitor, substrate ring | yes, Magic |
 | output_match | `xschem/output_match.sch` | choke, 4.8 GHz trap at the drain, 10 pF DC block, low-pass section of a series coil and a shunt MIM capacitor from 50 ohm to 28 ohm at the drain, shunt coil as the DC path of rf_out | no, coils off core |
 | step_pa | `spice/step_pa.spice` | top level, with a weak pull-down on the enable | no |
 
-Only driver_array is drawn. It is laid out by one Magic script, and its
-extracted netlist (capacitance only) replaces its schematic in every
-bench. The other blocks are simulated from their schematics with
-estimated wire loads. Coils lie off the drawn core and are modelled as an
+driver_array and power_stage are drawn, each by one Magic script. The
+array's extracted netlist (capacitance only) replaces its schematic in
+every bench, and so does the power stage's, with the fingers of each row
+merged into one device and every capacitance kept (`make extracted`,
+`scripts/merge_fingers.py`), since its 960 fingers as single devices slow
+the transient benches several times. The other blocks are simulated from
+their schematics with estimated wire loads. Coils lie off the drawn core and are modelled as an
 inductor with a series resistor for a Q of 10 at 2.44 GHz, and the output
 trap's coil for a Q of 10 at 4.88 GHz.
 
 Sign-off extracts capacitance only, so the wiring that carries bias or
 supply current is sized by hand, with its current, width, vias and drop in
 a comment beside it in the layout script. `make record-rc` runs the
-drawn array with its resistance extracted as well, which gives the expected
-silicon figures (section 3).
+drawn blocks with their resistance extracted as well, which gives the
+expected silicon figures (section 3).
 
 ## 2. Pins
 
@@ -79,8 +82,9 @@ the bias and the power stage stay up.
 
 The table below gives each row of the specification, and the project's
 own rows, at each corner. Every figure comes from the whole circuit on
-transistors in ngspice, with driver_array simulated from its Magic
-extraction (capacitance only) and the other blocks from their schematics.
+transistors in ngspice, with driver_array and power_stage simulated from
+their Magic extractions (capacitance only) and the other blocks from their
+schematics.
 The runs are `signoff sim signoff/step_pa.toml BENCH --corner CORNER
 --samples 0` of this revision, one for each bench and corner. The corners
 are tt (1.8 V, 27 C), ss_hot (1.62 V, 85 C), ss_cold (1.62 V, -40 C),
@@ -92,51 +96,65 @@ too.
 
 | Row | Limit | tt | ss_hot | ss_cold | ff_hot | ff_cold | ss_lowrc_hot |
 |---|---|---|---|---|---|---|---|
-| S21 top mode (dB) | >= 12 | 21.57 | 19.22 | 21.05 | 21.53 | 24.05 | 16.46 |
-| S21 top mode at the crossing (dB) | >= 15 | | | | | | 16.46 |
-| Gain span (dB) | >= 8 | 15.39 | 15.38 | 15.37 | 15.40 | 15.38 | 15.54 |
-| Least mode step (dB) | >= 0.1 | 1.482 | 1.487 | 1.487 | 1.474 | 1.472 | 1.493 |
-| S21 in code 000 (dB) | <= -40 | -50.64 | -52.19 | -50.94 | -51.44 | -48.70 | -54.00 |
-| Rollett mu, 0.1 to 10 GHz | > 1 | 1.0021 | 1.0014 | 1.0015 | 1.0031 | 1.0031 | 1.0026 |
-| Wake-up (ns) | <= 500 | 194 | 243 | 281 | 155 | 161 | 188 |
-| Standby current, every pin (uA) | <= 2 | | | | 0.298 | | |
+| S21 top mode (dB) | >= 12 | 21.21 | 18.89 | 20.74 | 21.15 | 23.78 | 16.21 |
+| S21 top mode at the crossing (dB) | >= 15 | | | | | | 16.21 |
+| Gain span (dB) | >= 8 | 15.36 | 15.34 | 15.34 | 15.38 | 15.36 | 15.52 |
+| Least mode step (dB) | >= 0.1 | 1.477 | 1.480 | 1.482 | 1.470 | 1.469 | 1.489 |
+| S21 in code 000 (dB) | <= -40 | -50.97 | -52.48 | -51.22 | -51.80 | -48.96 | -54.22 |
+| Rollett mu, 0.1 to 10 GHz | > 1 | 1.0011 | 1.0008 | 1.0008 | 1.0016 | 1.0017 | 1.0014 |
+| Wake-up (ns) | <= 500 | 198 | 248 | 289 | 158 | 165 | 193 |
+| Standby current, every pin (uA) | <= 2 | | | | 0.299 | | |
 | Supply current at 8 dBm (mA) | <= 30 | 26.1 | | | | | |
-| Output power, -3 dBm in (dBm) | >= 8 | 14.98 | 12.98 | 14.14 | 15.42 | 16.24 | 11.80 |
-| Device peak at 8 dBm (V) | <= 1.98 | | | | 1.501 | 1.429 | |
-| Output 1-dB point, transistors (dBm) | >= 8 | 13.45 | 11.68 | 13.26 | 13.37 | 12.68 | 10.90 |
-| Power sweep reference error (dB) | <= 0.05 | 0.001 | 0.001 | 0.006 | 0.001 | 0.001 | 0.001 |
-| S11 worst mode (dB), stretch | <= -8 | -21.33 | -18.46 | -18.19 | -16.37 | -15.54 | -16.28 |
-| Second harmonic at 8 dBm out (dBc) | <= -30 | -43.6 | -39.2 | -38.8 | -42.6 | -42.8 | -41.1 |
-| Third harmonic at 8 dBm out (dBc) | <= -30 | -48.4 | -46.4 | -44.9 | -50.8 | -50.5 | -43.9 |
-| Peak PAE (%), stretch | >= 20 | 33.5 | | | | | |
-| Output 1-dB compression, model (dBm) | >= 8 at ss_hot | 13.33 | 11.54 | 13.11 | 13.54 | 12.52 | 10.78 |
-| Model S21 error, six modes (dB) | <= 1 | 0.065 | 0.057 | 0.062 | 0.077 | 0.072 | 0.086 |
-| Model 1-dB point less transistors (dB) | <= 0.5 | 0.120 | 0.145 | 0.152 | 0.170 | 0.154 | 0.124 |
+| Output power, -3 dBm in (dBm) | >= 8 | 15.06 | 13.17 | 14.26 | 15.49 | 16.37 | 11.96 |
+| Device peak at 8 dBm (V) | <= 1.98 | | | | 1.513 | 1.441 | |
+| Output 1-dB point, transistors (dBm) | >= 8 | 13.93 | 12.36 | 13.65 | 13.68 | 13.00 | 11.64 |
+| Power sweep reference error (dB) | <= 0.05 | 0.002 | 0.002 | 0.002 | 0.003 | 0.004 | 0.003 |
+| S11 worst mode (dB), stretch | <= -8 | -21.27 | -18.48 | -18.21 | -16.37 | -15.53 | -16.28 |
+| Second harmonic at 8 dBm out (dBc) | <= -30 | -44.1 | -39.3 | -39.1 | -43.5 | -43.8 | -41.8 |
+| Third harmonic at 8 dBm out (dBc) | <= -30 | -49.0 | -49.0 | -49.1 | -48.7 | -46.6 | -43.2 |
+| Peak PAE (%), stretch | >= 20 | 33.3 | | | | | |
+| Output 1-dB compression, model (dBm) | >= 8 at ss_hot | 14.07 | 12.47 | 13.71 | 13.86 | 12.86 | 11.87 |
+| Model S21 error, six modes (dB) | <= 1 | 0.065 | 0.058 | 0.062 | 0.077 | 0.072 | 0.085 |
+| Model 1-dB point less transistors (dB) | <= 0.5 | 0.139 | 0.105 | 0.060 | 0.175 | 0.145 | 0.229 |
 
 The model's 1-dB point at corners other than ss_hot comes from `make
 record-model` of this revision (`doc/records/model_vs_transistors.txt`),
 since the sign-off judges it at ss_hot only. The least mode step over 10
-mismatch samples at tt is 1.444 dB (sample 10 of `signoff sim
+mismatch samples at tt is 1.439 dB (sample 10 of `signoff sim
 signoff/step_pa.toml gain --corner tt --samples 10`, limit 0.1 dB). Standby sums the current of every pin (vdd, vdd_drv, vdd_pa,
 iref, enable, the three gain pins and both RF pins, each by its magnitude)
 with the enable low and the gain code held at 111 and at 000 through sleep,
 and reports the larger. Open gain pins add 0.04 nA to it at ff_hot. With
 the enable high, open gain pins read as code 111 and add 45 uA to the
-20.00 mA of code 111 driven (`make record-standby-float`, ff_hot, array
+20.33 mA of code 111 driven (`make record-standby-float`, ff_hot, blocks
 extracted). With the driver array drawn alone, `signoff run
 signoff/driver_array.toml` finds no DRC error in Magic's full rules or the
 kit's KLayout deck, matches LVS, and gives an array gain of 12.82 dB at
-tt, 11.27 dB at ss_hot and 14.45 dB at ff_cold (limit 9 dB). Stability on
-the extracted array at tt is recorded in `doc/records/stability_extracted.txt`.
+tt, 11.27 dB at ss_hot and 14.45 dB at ff_cold (limit 9 dB). With the
+power stage drawn alone, `signoff run signoff/power_stage.toml` finds no DRC
+error in either deck, matches LVS, catches its planted layout fault (one
+bottom row's p strap left out, `tests/faults/power_stage_gate_strap_open.patch`)
+and gives a stage gain of 9.87 dB at tt, 7.41 dB at ss_hot and 13.14 dB at
+ff_cold (limit 5.5 dB). In the whole amplifier at tt the drawn stage costs
+0.58 dB of S21 against its schematic (21.21 against 21.79 dB) and raises
+the 1-dB point by 0.67 dB (13.93 against 13.26 dBm), and the power bench
+took 235 s of wall time on it against 228 s on the schematic (`make
+record-power-stage-drawn`, `doc/records/power_stage_drawn.txt`). The S21
+cost misses the 0.5 dB allowed and stands in `signoff/pending`, with the
+attempts in `doc/records/power_stage_attempts.txt` (design note 34).
+Stability on the extracted blocks at tt is recorded in
+`doc/records/stability_extracted.txt`.
 
 The drive bench keeps every device within 1.98 V up to its highest input
 of -3 dBm in modes 6 and 5 at every corner but ff_cold, where the power
-stage's top device reaches 2.22 V across drain and source at -3 dBm and
+stage's top device reaches 2.03 V across drain and source at -3 dBm and
 every device stays within 1.98 V up to -6 dBm (`pav_rated_dbm`, sweep
 steps of 3 dB). It also prints the array's DC current at -3 dBm in the top
-mode, 6.43 mA at tt and 7.19 mA at ff_cold (`drv_idc_ma`), at which the
-array's strips and vias are sized. The power bench at tt gives 21.6 dB of
-small-signal gain and a driver drain swing of 0.58 V peak at the 1-dB
+mode, 6.43 mA at tt and 7.20 mA at ff_cold (`drv_idc_ma`), at which the
+array's strips and vias are sized, and the power stage's, 45.5 mA at tt and
+50.9 mA at ff_cold (`ps_idc_ma`), at which the stage's straps and vias are
+sized. The power bench at tt gives 21.2 dB of small-signal gain and a
+driver drain swing of 0.62 V peak at the 1-dB
 point. The compression row itself is judged on the
 real-number model at ss_hot (section 4), and the model's 1-dB point is
 recorded beside the power bench's at every corner in
@@ -147,31 +165,42 @@ are in `doc/records/crossings.txt` (`make crossings`), and the gain bench
 at ss_cold over 100 mismatch samples is in `doc/records/mismatch_ss_cold.txt`
 (`make mismatch-ss_cold`). The output network's harmonic rejection at
 each capacitor corner and its cost at tt are in
-`doc/records/harmonic_network.txt` (`make record-harmonic-network`). Each
-record names its own run and says whether the array was extracted.
+`doc/records/harmonic_network.txt` (`make record-harmonic-network`), run
+before the power stage was drawn. Each record names its own run and says
+which blocks were extracted.
 
 The table above is the sign-off, with capacitance only. `make record-rc`
-runs the array bench at tt, ss_hot and ff_cold, the gain bench at tt and
-ss_lowrc_hot and the power bench at tt once more with the drawn array
-extracted with its resistance as well, and writes both sets of figures to
-`doc/records/rc_extraction.txt`. The figures with resistance are the
-expected silicon figures, given below from that record.
+runs the array bench at tt, ss_hot and ff_cold, the stage bench at the same
+three corners, and the gain bench at tt and ss_lowrc_hot once more with the
+drawn blocks extracted with their resistance as well, and writes both sets
+of figures to `doc/records/rc_extraction.txt`. The figures with resistance
+are the expected silicon figures, given below from that record. The power
+bench with resistance is listed there as not run: its transients on the
+power stage's resistance network did not finish the first of 19 drive
+levels in 20 minutes, so the bench would take at least 6 hours.
 
 | Figure (bench, corner) | Sign-off, C only | Expected silicon, with R | Allowed difference |
 |---|---|---|---|
 | Array gain (array, tt), dB | 12.82 | 11.65 | 0.3 |
 | Array gain (array, ss_hot), dB | 11.27 | 10.27 | 0.3 |
 | Array gain (array, ff_cold), dB | 14.45 | 13.08 | 0.3 |
-| S21 top mode (gain, tt), dB | 21.57 | 20.39 | 0.5 |
-| S21 top mode (gain, ss_lowrc_hot), dB | 16.46 | 15.45 | 0.5 |
-| Output 1-dB point (power, tt), dBm | 13.45 | 13.05 | 0.5 |
-| S21 in code 000 (gain, tt), dB | -50.64 | -49.09 | |
+| Stage gain (stage, tt), dB | 9.87 | 8.81 | 0.5 |
+| Stage gain (stage, ss_hot), dB | 7.41 | 6.36 | 0.5 |
+| Stage gain (stage, ff_cold), dB | 13.14 | 11.96 | 0.5 |
+| S21 top mode (gain, tt), dB | 21.21 | 18.45 | 0.5 |
+| S21 top mode (gain, ss_lowrc_hot), dB | 16.21 | 13.15 | 0.5 |
+| Output 1-dB point (power, tt), dBm | 13.93 | not run | 0.5 |
+| S21 in code 000 (gain, tt), dB | -50.97 | -51.01 | |
 
 Most of the loss is the kit's contact resistance of 185 ohm for each cut on
-n diffusion, not the wiring, and every input strip of the array already
-carries the six cuts that fit, so silicon will show it (section 5.5 of the
-datasheet). The gain figures miss their allowances and those misses stay in
-the record, while the 1-dB point stays within its 0.5 dB.
+n diffusion, not the wiring: every input strip of the array already
+carries the six cuts that fit, and every strip of the power stage the
+cuts that the kit's generator draws along it, so silicon will show it
+(section 5.5 of the datasheet, design note 37). Every gain figure misses
+its allowance, and those misses stay in the record and in
+`signoff/pending`. With resistance the top mode keeps 13.15 dB at
+ss_lowrc_hot, above the specification's 12 dB but under the 15 dB of the
+project's crossing row.
 
 ## 4. Real-number model
 
@@ -189,7 +218,8 @@ simulates the blocks at the corner through the corner's models and cells
 (`benches/model/*.sp`). The power stage with its output network gives its
 gain table and its input impedance at the gate, and the driver with its
 input and interstage networks is then simulated into a fixed resistor and
-capacitor equal to that impedance. `scripts/model_fit.py` fits the
+capacitor equal to that impedance for the gain of every mode, and into the
+power stage with its output network for the drive sweep. `scripts/model_fit.py` fits the
 parameters, runs the model in Icarus (`benches/model/model_sweep.sv`) and
 runs the power bench's own deck and measurement (`benches/power.sp`,
 `benches/measure.py`) at the same corner. It prints `ocp1db_dbm`, the
@@ -197,8 +227,9 @@ model's output 1-dB point, `p1db_error_db`, its difference from the
 transistors' 1-dB point, and `s21_error_db`, its largest S21 difference
 from a separate simulation of the whole circuit over the six modes. The
 project row `model_p1db_error` holds the difference to 0.5 dB at every
-corner. The bench takes about 3.1 minutes of one core at a corner, of which
-the transistor sweep takes 2.3. It fails when a simulation or a fit fails.
+corner. The bench took 299 s at tt and at ff_cold, each run beside three
+other benches, since the driver's drive sweep runs into the power stage
+itself (design note 38). It fails when a simulation or a fit fails.
 The planted fault `tests/faults/output_choke_loss.patch` enters the output
 choke's loss as 39.9 ohm instead of 3.99 ohm, and the compression row must
 fail on it. The model's equations, parameters and limits are in section 7
@@ -273,12 +304,12 @@ must fail on it.
 Two commands do the whole set-up on a fresh machine.
 
 ```
-make          # netlists, synthesis, the drawn array and every bench at tt
+make          # netlists, synthesis, the drawn blocks and every bench at tt
 make check    # unit tests, documents and the whole sign-off
 ```
 
-`make` writes the netlists to `build/netlist/`, the driver array's Magic
-views and GDS to `build/layout/`, and each bench's figures at tt to
+`make` writes the netlists to `build/netlist/`, each drawn block's Magic
+views, GDS and extraction to `build/layout/BLOCK/`, and each bench's figures at tt to
 `build/typical/BENCH.txt`. Every bench at tt is a target of its own, and
 make runs one job a core (from `nproc`) unless `-j` is given, so the eight
 benches run side by side and the model bench sets the pace. `time make` on
@@ -286,7 +317,8 @@ a fresh clone took 4 min 42 s on 8 cores, with the machine shared by other
 work. `make test` runs the unit tests and renders every document under
 `doc/` with docutils, failing on any warning. `make check` runs `signoff
 run` on every configuration in `signoff/` (`step_pa.toml`, the amplifier,
-and `driver_array.toml`, the array's DRC, LVS and own row), prints
+and `driver_array.toml` and `power_stage.toml`, each drawn block's DRC,
+LVS, own row and planted layout fault), prints
 `signoff/pending` and fails on SIGNOFF FAIL or ERROR of any of them.
 
 The targets below run sweeps that are too long for CI and write their
@@ -298,8 +330,9 @@ results to `doc/records/`, failures included.
 | `make mismatch-ss_cold` | gain bench at ss_cold over 100 mismatch samples | `mismatch_ss_cold.txt` |
 | `make record-power-ss_hot` | power bench at ss_hot | `power_ss_hot.txt` |
 | `make record-stability-extracted` | stability bench at tt on the extracted array | `stability_extracted.txt` |
-| `make layout-png` | picture of the drawn array | `doc/driver_array_layout.png` |
-| `make record-rc` | array, gain and power benches with the drawn array extracted with capacitance only and with resistance as well (expected silicon) | `rc_extraction.txt` |
+| `make layout-png` | pictures of the drawn blocks | `doc/driver_array_layout.png`, `doc/power_stage_layout.png` |
+| `make record-rc` | array, stage, gain and power benches with the drawn blocks extracted with capacitance only and with resistance as well (expected silicon) | `rc_extraction.txt` |
+| `make record-power-stage-drawn` | gain and power benches at tt with the power stage from its schematic and drawn, and the power bench's wall time in each | `power_stage_drawn.txt` |
 | `make record-standby-float` | every pin's current at ff_hot with the gain pins low, high and open, the enable low and then high | `standby_float.txt` |
 | `make record-model` | model bench, with its transistor power sweep, at every corner, and each corner's fitted model parameters into `model/params/` | `model_vs_transistors.txt` |
 | `make record-harmonic-network` | linear deck of the output network at tt, ss_hot and ff_cold (capacitors typical, high and low) against the previous network, and the power bench at tt | `harmonic_network.txt` |
@@ -326,8 +359,9 @@ with its reason.
 | `doc/datasheet.rst` | the datasheet: pins, modes, figures at every corner, curves, the model and its use |
 | `doc/design_review.rst` | review findings of the plan, their fixes and the runs that cover them |
 | `doc/design_notes.rst` | design failures met on the way, with cause and fix |
-| `doc/records/` | results of sweeps too long for CI, and the compression attempts |
+| `doc/records/` | results of sweeps too long for CI, and the compression and drawn power stage attempts |
 | `doc/driver_array_layout.png` | the drawn driver array |
+| `doc/power_stage_layout.png` | the drawn power stage |
 | `doc/s21_modes_tt.png` | S21 of every gain code from 1 to 4 GHz at tt |
 | `doc/power_sweep_tt.png`, `doc/power_sweep_ss_hot.png` | output power, gain, supply current and PAE against input power in the top mode, transistors and model |
 | `doc/wake_up.png` | driver and power stage currents after the enable edge at tt and ss_cold |
