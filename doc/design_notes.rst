@@ -590,3 +590,18 @@ the small-signal runs keep the fixed load; the error is 0.14 dB at tt and
 0.15 dB at ff_cold. The model bench took 299 s at tt and at ff_cold, each
 run beside three other benches, against about 3.1 minutes of one core
 before.
+
+39. Model idle current off its own fit
+======================================
+
+After ``make record-model`` refitted the model on the drawn stage, ``make``
+on a fresh clone failed the logic bench in every code: the model drew
+11.46 mA from vdd_pa with no carrier against its fitted idle ``I_PS_Q`` of
+10.91 mA, 5.1 % off against the 5 % allowed. The power stage's current
+against output swing was fitted as a free quadratic through the idle point
+and the drive sweep, and with the drawn stage's current rising steeply
+from low drive the fit's constant landed above the idle point. The
+constant is now held at the stage's idle current and only the linear and
+square terms are fitted (``scripts/model_fit.py``), so the model idles at
+``I_PS_Q``. The sign-off run before the refit had passed, because the logic
+bench reads the committed parameters.

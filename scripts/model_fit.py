@@ -185,23 +185,34 @@ def fixed_load(impedance, frequency=F0):
 # Supply current and wake-up
 # ============================================================================
 
-def fit_current(amplitude, current):
+def fit_current(amplitude, current, constant=None):
     """Constant, linear and square terms of a current against amplitude.
 
-    The model holds the current at its value at the largest amplitude here,
-    so the polynomial is never used beyond the points it was fitted to.
+    A given constant is held, so the curve passes through it at zero
+    amplitude, and only the linear and square terms are fitted. The model
+    holds the current at its value at the largest amplitude here, so the
+    polynomial is never used beyond the points it was fitted to.
     """
     amplitude = np.asarray(amplitude, dtype=float)
     current = np.asarray(current, dtype=float)
-    if amplitude.shape != current.shape or len(amplitude) < 3:
-        raise FitError("a current fit needs at least three points")
+    terms_wanted = 3 if constant is None else 2
+    if amplitude.shape != current.shape or len(amplitude) < terms_wanted:
+        raise FitError("a current fit needs at least %d points" % terms_wanted)
     if not (np.all(np.isfinite(amplitude)) and np.all(np.isfinite(current))):
         raise FitError("non-finite current point")
-    matrix = np.vstack([np.ones_like(amplitude), amplitude, amplitude ** 2]).T
-    terms, _, rank, _ = np.linalg.lstsq(matrix, current, rcond=None)
-    if rank < 3:
-        raise FitError("current points do not span three terms")
-    return [float(term) for term in terms]
+    if constant is not None and not math.isfinite(constant):
+        raise FitError("non-finite constant current")
+    if constant is None:
+        matrix = np.vstack([np.ones_like(amplitude), amplitude, amplitude ** 2]).T
+        target = current
+    else:
+        matrix = np.vstack([amplitude, amplitude ** 2]).T
+        target = current - constant
+    terms, _, rank, _ = np.linalg.lstsq(matrix, target, rcond=None)
+    if rank < terms_wanted:
+        raise FitError("current points do not span %d terms" % terms_wanted)
+    terms = [float(term) for term in terms]
+    return terms if constant is None else [float(constant)] + terms
 
 
 def wake_envelope(time, current, edge, final_span=100e-9):
@@ -355,8 +366,10 @@ def power_parameters(folder):
         current.append(window_mean(table["scale"], table["ipa"]))
     drive_points, gain_points = power_table(gate, output, gain)
 
-    # The idle point anchors the current at zero output
-    constant, linear, square = fit_current([0.0] + output, [idle] + current)
+    # The idle current is held at zero output. A free constant landed 0.55
+    # mA (5 %) above it at tt with the drawn stage, whose current rises
+    # steeply from low drive, and the model then idled off its own I_PS_Q.
+    constant, linear, square = fit_current(output, current, constant=idle)
     parameters = {"G_PS": gain, "K_PS0": constant, "K_PS1": linear, "K_PS2": square,
                   "OUT_PS_MAX": max(output)}
     parameters.update(table_parameters(drive_points, gain_points))

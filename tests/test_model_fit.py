@@ -86,6 +86,25 @@ class CurrentTest(unittest.TestCase):
         for found, wanted in zip(terms, (0.010, 0.004, 0.009)):
             self.assertAlmostEqual(found, wanted, places=9)
 
+    def test_held_constant(self):
+        # A curve that rises steeply from its idle value: the held constant
+        # comes back as given, and the other terms fit the points
+        amplitude = np.array([0.2, 0.5, 0.8, 1.1, 1.4])
+        current = 0.011 + 0.002 * amplitude + 0.010 * amplitude ** 2
+        terms = model_fit.fit_current(amplitude, current, constant=0.011)
+        for found, wanted in zip(terms, (0.011, 0.002, 0.010)):
+            self.assertAlmostEqual(found, wanted, places=9)
+        # A different held constant is kept, not refitted
+        terms = model_fit.fit_current(amplitude, current, constant=0.010)
+        self.assertEqual(terms[0], 0.010)
+        self.assertNotAlmostEqual(terms[1], 0.002, places=4)
+
+    def test_held_constant_needs_two_points(self):
+        with self.assertRaises(model_fit.FitError):
+            model_fit.fit_current([0.1], [0.01], constant=0.01)
+        with self.assertRaises(model_fit.FitError):
+            model_fit.fit_current([0.1, 0.2], [0.01, 0.02], constant=float("nan"))
+
     def test_too_few_points_fail(self):
         with self.assertRaises(model_fit.FitError):
             model_fit.fit_current([0.1, 0.2], [0.01, 0.02])
