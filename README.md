@@ -312,9 +312,8 @@ make check    # unit tests, documents and the whole sign-off
 views, GDS and extraction to `build/layout/BLOCK/`, and each bench's figures at tt to
 `build/typical/BENCH.txt`. Every bench at tt is a target of its own, and
 make runs one job a core (from `nproc`) unless `-j` is given, so the eight
-benches run side by side and the model bench sets the pace. `time make` on
-a fresh clone took 4 min 42 s on 8 cores, with the machine shared by other
-work. `make test` runs the unit tests and renders every document under
+benches run side by side and the model bench sets the pace. `time make` on a
+fresh clone of this revision took 5 min 12 s on 8 cores. `make test` runs the unit tests and renders every document under
 `doc/` with docutils, failing on any warning. `make check` runs `signoff
 run` on every configuration in `signoff/` (`step_pa.toml`, the amplifier,
 and `driver_array.toml` and `power_stage.toml`, each drawn block's DRC,
