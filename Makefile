@@ -21,6 +21,7 @@ CROSSING_BENCHES = power gain wake
 CROSSING_CONFIG  = build/crossings/crossings.toml
 
 MODEL_CORNERS    = tt ss_hot ss_cold ff_hot ff_cold ss_lowrc_hot
+GROUND_CORNERS   = tt ss_hot ff_cold
 
 RECORD_CONFIG    = mk/records.toml
 CODE_CHANGE_RUN  = build/code_change/spec/code_change/ss_cold
@@ -28,7 +29,7 @@ PLOT_LANES       = plots-tt plots-ss
 
 .PHONY: all views layout extracted layout-png typical test check signoff record-power-ss_hot \
 	record-stability-extracted record-harmonic-network record-power-stage-drawn record-drawn-schematic record-drawn-drawn crossings $(CROSSING_BENCHES:%=crossings-%) mismatch-ss_cold \
-	record-standby-float record-rc record-rc-c record-rc-rc record-code-change record-model $(MODEL_CORNERS:%=record-model-%) plots $(PLOT_LANES) clean
+	record-standby-float record-ground $(GROUND_CORNERS:%=record-ground-%) record-rc record-rc-c record-rc-rc record-code-change record-model $(MODEL_CORNERS:%=record-model-%) plots $(PLOT_LANES) clean
 .DELETE_ON_ERROR:
 
 all: views layout extracted typical
@@ -41,9 +42,13 @@ views: $(NETLISTS) build/netlist/gain_ctrl.spice
 
 # xschem keeps its settings in HOME, which is empty in CI. Several runs at
 # once must keep their undo buffers in memory, away from that shared folder.
+# Each run also gets its own temporary folder, since runs started together
+# have collided on the folder that xschem makes under /tmp, and one of them
+# aborted. xschem takes the folder from XSCHEM_TMP_DIR, not TMPDIR.
 build/netlist/%.spice: xschem/%.sch xschem/xschemrc
-	mkdir -p $(dir $@) $(HOME)/.xschem
-	xschem -n -s -q -x --rcfile xschem/xschemrc --tcl 'set undo_type memory' \
+	mkdir -p $(dir $@) $(HOME)/.xschem build/tmp/xschem/$*
+	xschem -n -s -q -x --rcfile xschem/xschemrc \
+		--tcl 'set undo_type memory; set XSCHEM_TMP_DIR $(abspath build/tmp/xschem/$*)' \
 		-o $(abspath $(dir $@)) -N $*.spice $<
 	grep -q '^\.subckt $* ' $@
 
@@ -297,6 +302,20 @@ record-harmonic-network: views layout extracted
 	@$(call sim_run,$(CONFIG),power,tt,build/harmonic/power.tt)
 	python3 scripts/harmonic_record.py --config $(RECORD_CONFIG) --runs build/harmonic \
 		--before mk/harmonic_before.toml --out doc/records/harmonic_network.txt $(HARMONIC_CORNERS)
+
+# mu of the packaged die with each ground term swept from 0 to 1 nH, at the
+# three corners side by side. A failed run is left for the record, which
+# names it and then fails the target.
+
+record-ground: views layout extracted
+	rm -rf build/ground
+	mkdir -p build/ground doc/records
+	$(MAKE) --no-print-directory -j3 $(GROUND_CORNERS:%=record-ground-%)
+	python3 scripts/ground_record.py --config $(RECORD_CONFIG) --runs build/ground \
+		--out doc/records/ground_inductance.txt $(GROUND_CORNERS)
+
+$(GROUND_CORNERS:%=record-ground-%): record-ground-%:
+	@$(call sim_run,$(RECORD_CONFIG),ground_sweep,$*,build/ground/ground_sweep.$*)
 
 # Model bench at every corner of the configuration, three corners at a time.
 # It runs the transistor power sweep itself. A failed run is left for the

@@ -73,6 +73,10 @@ def rollett_mu(s11, s12, s21, s22):
                                         + np.abs(s12 * s21))
 
 
+def two_port(table):
+    return {key: table[key + "r"] + 1j * table[key + "i"] for key in ("s11", "s12", "s21", "s22")}
+
+
 def gain_figures(s21_db, s11_db):
     """Top-mode gain, span, least mode step and worst S11 over codes 1 to 7."""
     for code in CODES:
@@ -296,11 +300,95 @@ def measure_stability(folder):
         table = read_table(os.path.join(folder, "stability_code%d.dat" % code),
                            ["s11r", "s11i", "s12r", "s12i",
                             "s21r", "s21i", "s22r", "s22i"])
-        s = {key: table[key + "r"] + 1j * table[key + "i"]
-             for key in ("s11", "s12", "s21", "s22")}
+        s = two_port(table)
         mu = rollett_mu(s["s11"], s["s12"], s["s21"], s["s22"])
         figures["mu_code%d" % code] = float(np.min(mu))
     figures["mu_min"] = min(figures.values())
+    return figures
+
+
+PACKAGE_CODES = range(0, 8)
+PACKAGE_TIES = (1, 3)
+
+
+def measure_package(folder):
+    """Bare die against the package at 2.44 GHz, and mu in the package.
+
+    The package's S21 loss in the top mode is the bare die's S21 less the
+    package's, so a loss is positive. mu is taken over every code, code
+    000 too, with the tie at its value (tie1) and at a third (tie3).
+    """
+    s21_db = {}
+    s11_db = {}
+    for case in ("pkg0", "pkg1"):
+        for code in PACKAGE_CODES:
+            table = read_table(os.path.join(folder, "package_%s_code%d.dat" % (case, code)),
+                               ["s21r", "s21i", "s11r", "s11i"])
+            s21_db[case, code] = float(db20(complex(table["s21r"][0], table["s21i"][0])))
+            s11_db[case, code] = float(db20(complex(table["s11r"][0], table["s11i"][0])))
+    figures = {
+        "s21_top_bare_db": s21_db["pkg0", 7],
+        "s21_top_package_db": s21_db["pkg1", 7],
+        "s21_package_loss_db": s21_db["pkg0", 7] - s21_db["pkg1", 7],
+        "s11_package_worst_db": max(s11_db["pkg1", code] for code in CODES),
+        "s21_mute_package_db": s21_db["pkg1", 0],
+    }
+    for tie in PACKAGE_TIES:
+        for code in PACKAGE_CODES:
+            table = read_table(os.path.join(folder, "package_tie%d_code%d.dat" % (tie, code)),
+                               ["s11r", "s11i", "s12r", "s12i", "s21r", "s21i", "s22r", "s22i"])
+            s = two_port(table)
+            mu = rollett_mu(s["s11"], s["s12"], s["s21"], s["s22"])
+            figures["mu_tie%d_code%d" % (tie, code)] = float(np.min(mu))
+        figures["mu_tie%d_min" % tie] = min(figures["mu_tie%d_code%d" % (tie, code)]
+                                            for code in PACKAGE_CODES)
+    figures["mu_package_min"] = min(figures["mu_tie%d_min" % tie] for tie in PACKAGE_TIES)
+    return figures
+
+
+GROUND_TERMS = ("both", "pa", "pad")
+GROUND_PH = (0, 50, 100, 150, 200, 250, 300, 400, 500, 600, 800, 1000)
+# Each term's value in the stated package (benches/package.spice), in pH
+GROUND_STATED_PH = {"both": 200, "pa": 200, "pad": 50}
+
+
+def held_range(mu_by_ph, stated):
+    """Smallest and largest inductance of the unbroken run of steps around
+    the stated one at which mu stays above 1."""
+    steps = sorted(mu_by_ph)
+    if stated not in mu_by_ph:
+        raise MeasureError("no step at the stated %g pH" % stated)
+    if mu_by_ph[stated] <= 1.0:
+        raise MeasureError("mu is not above 1 at the stated %g pH" % stated)
+    index = steps.index(stated)
+    low = high = index
+    while low > 0 and mu_by_ph[steps[low - 1]] > 1.0:
+        low -= 1
+    while high < len(steps) - 1 and mu_by_ph[steps[high + 1]] > 1.0:
+        high += 1
+    return steps[low], steps[high]
+
+
+def measure_ground_sweep(folder):
+    """Least mu over every code at each step of each ground sweep, and the
+    range of inductance around the stated package that each sweep holds, in
+    nH."""
+    figures = {}
+    for term in GROUND_TERMS:
+        mu_by_ph = {}
+        for inductance in GROUND_PH:
+            least = []
+            for code in PACKAGE_CODES:
+                name = "ground_%s_%dph_code%d.dat" % (term, inductance, code)
+                s = two_port(read_table(os.path.join(folder, name),
+                                        ["s11r", "s11i", "s12r", "s12i",
+                                         "s21r", "s21i", "s22r", "s22i"]))
+                least.append(float(np.min(rollett_mu(s["s11"], s["s12"], s["s21"], s["s22"]))))
+            mu_by_ph[inductance] = min(least)
+            figures["mu_%s_%dph" % (term, inductance)] = mu_by_ph[inductance]
+        low, high = held_range(mu_by_ph, GROUND_STATED_PH[term])
+        figures["least_%s_nh" % term] = 1e-3 * low
+        figures["largest_%s_nh" % term] = 1e-3 * high
     return figures
 
 
@@ -631,7 +719,8 @@ def measure_code_change(folder):
 def main(argv=None):
     parser = argparse.ArgumentParser(description="Figures of a step PA bench")
     parser.add_argument("bench", choices=["gain", "stability", "wake", "drive", "power",
-                                          "code_change", "s21_sweep", "standby_float"])
+                                          "code_change", "s21_sweep", "standby_float",
+                                          "package", "ground_sweep"])
     parser.add_argument("--dir", default=os.environ.get("SIGNOFF_DIR"))
     parser.add_argument("--vdd", type=float, default=None)
     args = parser.parse_args(argv)
@@ -650,7 +739,9 @@ def main(argv=None):
                        "wake": measure_wake, "drive": measure_drive,
                        "code_change": measure_code_change,
                        "s21_sweep": measure_s21_sweep,
-                       "standby_float": measure_standby_float}[args.bench](args.dir)
+                       "standby_float": measure_standby_float,
+                       "package": measure_package,
+                       "ground_sweep": measure_ground_sweep}[args.bench](args.dir)
     except (MeasureError, ValueError) as error:
         print("measure.py %s: %s" % (args.bench, error), file=sys.stderr)
         return 1

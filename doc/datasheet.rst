@@ -26,11 +26,19 @@ units, so the driver's width and current step from one to six units. The
 bias and the power stage follow the enable alone, so a code change never
 passes through sleep. Code 000 mutes the output with the bias up.
 
+The power stage and the output network's shunt elements return to a ground
+pin of their own, vss_pa, and every supply is decoupled on the die to its
+own stage's ground, so the amplifier stays stable on a package's ground
+bonds (section 5.7).
+
 Every figure in this datasheet comes from ngspice on the whole circuit at
 transistor level, with the driver array and the power stage taken from
 their Magic extractions (capacitance only, the power stage's fingers merged
 by row) and the other blocks from their xschem schematics, unless it is
-marked as the model's. Each figure names the run that made it.
+marked as the model's. Each figure names the run that made it. The
+specification's rows are judged on the bare die, with vss and vss_pa on the
+ports' reference and ideal supplies, and section 5.7 gives the figures in
+a stated package.
 
 2. Block diagram
 ================
@@ -44,6 +52,9 @@ come from below.
                             [drawn, Magic]                      [drawn, Magic]
                              ^ seg_on[2:0], pb_drv, vpark        ^ vb_ps       ^ en (stack gate)
               iref -> bias_gen <- en, en_b <- gain_ctrl <- enable, gain[2:0]
+
+    vss:    input_match, driver_array, interstage_match, bias_gen, gain_ctrl
+    vss_pa: power_stage, output_match
 
 The blocks are listed below.
 
@@ -65,23 +76,25 @@ The blocks are listed below.
      - schematic and Magic layout, extracted
    * - interstage_match
      - 3.1 nH load coil, 140 ohm damping, 6.4 pF coupling capacitor,
-       2 kohm gate feed from vb_ps with a 2 pF decoupling capacitor
+       2 kohm gate feed from vb_ps with a 2 pF decoupling capacitor, 52 pF
+       from vdd_drv to vss in series with 1 ohm of metal1
      - schematic, coil off core
    * - power_stage
      - 960 um common-source device (four rows of 120 fingers of 2 um) under
        a 1920 um cascode (four rows of 120 fingers of 4 um), each bottom row
        meeting its top row strip to strip, stack gate on 4.4 kohm and
-       1.8 pF, substrate ring
+       1.8 pF, substrate ring as the guard ring of its own ground vss_pa
      - schematic and Magic layout, extracted
    * - output_match
      - 2.6 nH choke, a 4.8 GHz trap of 0.87 nH and 1.28 pF at the drain, a
        10 pF DC block, and a low-pass section of a 2.9 nH series coil and a
        2.0 pF shunt MIM capacitor that takes 50 ohm to 28 ohm at the drain,
-       with an 8.8 nH shunt coil as the DC path of rf_out
+       with an 8.8 nH shunt coil as the DC path of rf_out, 19 pF from
+       vdd_pa to vss_pa in series with 3 ohm of metal1
      - schematic, coils off core
    * - bias_gen
      - reference switch, nmos and pmos mirrors, power stage replica, vpark
-       and sleep switches
+       and sleep switches, 19 pF from vdd to vss
      - schematic
    * - gain_ctrl
      - decoder in SystemVerilog, synthesised to sky130_fd_sc_hd cells
@@ -121,7 +134,10 @@ voltage, 1.62 to 1.98 V.
      - power stage current, through the output choke
    * - vss
      - ground
-     - substrate and every block
+     - substrate, bias, logic, driver, input and interstage networks
+   * - vss_pa
+     - ground
+     - power stage and the output network's shunt elements
    * - iref
      - input
      - 20 uA reference current, sourced into the pin
@@ -136,6 +152,11 @@ A floating enable reads as sleep. With the enable low, every device gate and
 the reference are pulled off whatever the gain pins hold. The gain pins have
 no pull-down, so a code held through sleep draws only leakage, and a gain
 pin must not be left open while the amplifier is enabled (section 5.3).
+
+vss and vss_pa must reach the package on bonds of their own and meet only
+at the package's pad (section 5.7). On the die, no vss tap may stand within
+15 um of the power stage's substrate ring, whose substrate is marked as
+vss_pa's in the layout.
 
 4. Modes
 ========
@@ -158,56 +179,56 @@ its operating points of the whole circuit with no carrier.
      - Total (mA)
    * - 000
      - muted
-     - -50.97
+     - -51.00
      - 0.13
      - 0.00
      - 10.91
      - 11.04
    * - 001
      - 1
-     - 5.85
+     - 5.82
      - 0.35
      - 0.83
      - 10.91
      - 12.09
    * - 010
      - 2
-     - 11.94
+     - 11.92
      - 0.35
      - 1.66
      - 10.91
      - 12.92
    * - 011
      - 3
-     - 15.34
+     - 15.32
      - 0.57
      - 2.50
      - 10.91
      - 13.98
    * - 100
      - 3
-     - 15.46
+     - 15.44
      - 0.35
      - 2.50
      - 10.91
      - 13.76
    * - 101
      - 4
-     - 17.83
+     - 17.81
      - 0.57
      - 3.33
      - 10.91
      - 14.81
    * - 110
      - 5
-     - 19.73
+     - 19.71
      - 0.57
      - 4.16
      - 10.91
      - 15.64
    * - 111
      - 6
-     - 21.21
+     - 21.19
      - 0.80
      - 4.99
      - 10.91
@@ -302,12 +323,12 @@ section 5.5.
    * - S21, top mode (gain), dB
      - >= 12
      - extracted
-     - 21.21
-     - 18.89
-     - 20.74
-     - 21.15
-     - 23.78
-     - 16.21
+     - 21.19
+     - 18.87
+     - 20.72
+     - 21.13
+     - 23.76
+     - 16.19
    * - Gain span (gain), dB
      - >= 8
      - extracted
@@ -321,7 +342,7 @@ section 5.5.
      - >= 0.1
      - extracted
      - 1.477
-     - 1.480
+     - 1.481
      - 1.482
      - 1.470
      - 1.469
@@ -329,12 +350,12 @@ section 5.5.
    * - S21, code 000 (gain), dB
      - <= -40
      - extracted
-     - -50.97
-     - -52.48
-     - -51.22
-     - -51.80
-     - -48.96
-     - -54.22
+     - -51.00
+     - -52.50
+     - -51.24
+     - -51.82
+     - -48.98
+     - -54.25
    * - S11, worst mode (gain), dB
      - <= -8
      - extracted
@@ -366,11 +387,11 @@ section 5.5.
      - >= 8
      - extracted
      - 15.06
-     - 13.17
+     - 13.16
      - 14.26
-     - 15.49
+     - 15.48
      - 16.37
-     - 11.96
+     - 11.95
    * - Output 1-dB point (power), dBm
      - >= 8
      - extracted
@@ -378,8 +399,8 @@ section 5.5.
      - 12.36
      - 13.65
      - 13.68
-     - 13.00
-     - 11.64
+     - 13.01
+     - 11.63
    * - Second harmonic at 8 dBm out (power), dBc
      - <= -30
      - extracted
@@ -395,27 +416,27 @@ section 5.5.
      - -49.0
      - -49.0
      - -49.1
-     - -48.7
-     - -46.6
-     - -43.2
+     - -48.5
+     - -46.5
+     - -43.1
    * - Output 1-dB point (model), dBm
      - >= 8 at ss_hot
      - model
-     - 14.07
+     - 14.06
      - 12.47
      - 13.71
      - 13.86
-     - 12.86
+     - 12.87
      - 11.87
    * - Model 1-dB point less transistors (model), dB
      - <= 0.5
      - model
-     - 0.139
-     - 0.105
-     - 0.060
-     - 0.175
-     - 0.145
-     - 0.229
+     - 0.137
+     - 0.107
+     - 0.059
+     - 0.173
+     - 0.141
+     - 0.231
    * - Model S21 error, six modes (model), dB
      - <= 1
      - model
@@ -462,11 +483,11 @@ comes from the same sign-off run.
      - ff_hot, extracted
    * - Supply current at 8 dBm out (power)
      - <= 30 mA
-     - 26.1 mA
+     - 26.2 mA
      - tt, extracted
    * - Peak PAE, top mode (power)
      - >= 20 %
-     - 33.3 %
+     - 33.2 %
      - tt, extracted (stretch row)
    * - Largest device voltage at 8 dBm, modes 6 and 5 (drive)
      - <= 1.98 V
@@ -478,7 +499,7 @@ comes from the same sign-off run.
      - ff_cold, extracted
    * - Least mode step over 10 mismatch samples (gain)
      - >= 0.1 dB
-     - 1.439 dB
+     - 1.441 dB
      - tt, extracted
    * - Failed checks of the logic bench (logic)
      - 0
@@ -779,6 +800,125 @@ dBm out fall from -11.8 to -43.6 dBc and from -29.7 to -48.4 dBc. Above 4
 GHz rf_out sees the shunt capacitor, so the least Rollett mu now lies at
 10 GHz (section 5.2, design note 28).
 
+5.7 In the package
+------------------
+
+The specification's rows hold on the bare die. The package bench
+(``benches/package.sp``) runs the die in the package below, which is
+assumed for every figure of this section, and the bare die in the same
+deck. The RF ports stay on the bench ground.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 60
+
+   * - Element
+     - Value
+   * - vss bond, to the exposed pad
+     - 0.2 nH and 0.05 ohm
+   * - vss_pa bond, to the exposed pad
+     - 0.2 nH and 0.05 ohm
+   * - Exposed pad to the board's ground
+     - 0.05 nH
+   * - vdd, vdd_drv and vdd_pa bonds, each from a supply decoupled at the pin
+     - 1 nH and 0.1 ohm
+   * - Tie between vss and vss_pa on the die
+     - 166 ohm, and a third of it, 55 ohm
+
+The tie is the substrate between the power stage's substrate ring, which
+is vss_pa's guard ring, and the nearest vss tap, which stands at least 15
+um away. The kit's well sheet resistance of 4.4 kohm a square (Magic's
+extraction rules) across 15 um around the ring's 337 um perimeter gives
+about 166 ohm. The substrate below the well lowers that by an amount not
+simulated here, so the package rows hold at a third of it as well.
+
+The project rows ``package_stability``, ``package_s11`` and
+``package_s21_loss`` hold the least Rollett mu from 0.1 to 10 GHz over
+codes 000 to 111 with either tie above 1, the worst S11 of the six modes at
+-8 dB or less, and the top mode's S21 in the package within 1 dB of the
+bare die's. The figures below come from the sign-off run of section 5.2
+(package bench, driver array and power stage extracted, other blocks
+schematic).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 10 10 10 10 10 10 12
+
+   * - Figure (package bench)
+     - Limit
+     - tt
+     - ss_hot
+     - ss_cold
+     - ff_hot
+     - ff_cold
+     - ss_lowrc_hot
+   * - Least mu, tie 166 ohm
+     - > 1
+     - 1.0279
+     - 1.0293
+     - 1.0258
+     - 1.0302
+     - 1.0264
+     - 1.0334
+   * - Least mu, tie 55 ohm
+     - > 1
+     - 1.0397
+     - 1.0404
+     - 1.0370
+     - 1.0425
+     - 1.0390
+     - 1.0456
+   * - Worst S11 of the six modes, dB
+     - <= -8
+     - -12.88
+     - -12.80
+     - -11.91
+     - -12.74
+     - -11.69
+     - -13.91
+   * - S21 in the top mode, package, dB
+     -
+     - 20.81
+     - 18.66
+     - 20.62
+     - 20.42
+     - 23.09
+     - 15.54
+   * - S21 lost to the package, dB
+     - <= 1
+     - 0.38
+     - 0.21
+     - 0.10
+     - 0.71
+     - 0.67
+     - 0.65
+   * - S21 in code 000, package, dB
+     -
+     - -12.04
+     - -12.23
+     - -11.35
+     - -13.24
+     - -11.51
+     - -15.47
+
+In code 000 the package passes far more than the bare die, whose S21 there
+is -49 to -54 dB (section 5.2). The input network's shunt current returns
+through the vss bond, and the interstage network, which is referred to vss,
+carries the bond's voltage to the power stage's gate, whose source is on
+vss_pa. No row holds code 000 in the package. More bonds on vss lower it
+(design note 45).
+
+``make record-ground`` (``doc/records/ground_inductance.txt``) runs the
+same package with one ground term at a time swept from 0 to 1 nH and the
+rest as stated, and gives the unbroken range around the stated package in
+which mu stays above 1 over every code. Both ground pins together may
+reach 0.30 nH, vss_pa's alone 0.30 nH with vss at 0.2 nH, and the pad's
+shared term 0.25 nH, at tt, ss_hot and ff_cold. vss alone was not swept. The limit is set at ff_cold, where mu
+falls to 0.80 with both pins at 0.4 nH, while tt and ss_hot hold both pins
+to 0.40 nH and the pad's term to 1 nH. At ff_cold mu also dips to 0.989 at
+7.9 GHz with both pins under 0.1 nH and the pad's term kept (design note
+43).
+
 6. Typical curves
 =================
 
@@ -810,6 +950,8 @@ bottom row meeting its top row across a 0.8 um gap, with the nine metal5
 stripes of vss and out over them, the vss bar and the p bar below and the
 out bar above. The 1.8 pF stack gate capacitor stands at the right, its
 4.4 kohm resistor above it, and the substrate ring surrounds the block.
+The dotted area around the ring marks vss_pa's substrate out to the middle
+of the 15 um keep-out (section 5.7).
 
 .. image:: power_stage_layout.png
 

@@ -16,9 +16,11 @@ the re-sized power stage and the drawn array added R9 to R12. A reading of
 the signed-off design added R13 to R18, and a reading of the plan's repairs
 added R19 to R23, of which R19 and R23, on a back-off mode not yet built,
 are left out of the table. A reading of the repaired design added R24 to R31, and a reading
-of the plan for its harmonics, strip vias and model added R32 to R38. The
-findings on the model (R28 to R31 and R35 to R38) are not yet mended and
-are left out of the table. The table below keeps each finding with its failing case, its
+of the plan for its harmonics, strip vias and model added R32 to R38. A
+reading of the harmonic network and the drawn power stage added R39 to
+R47, and a reading of the plan's section on them R48 to R52. The findings
+on the model (R28 to R31 and R35 to R38) and R40 to R49, R51 and R52 are
+not yet mended and are left out of the table. The table below keeps each finding with its failing case, its
 severity, the fix and the test or run that covers it.
 
 .. list-table::
@@ -355,6 +357,34 @@ severity, the fix and the test or run that covers it.
      - The record's before-and-after table at tt, the ``s21_top_crossing``
        and ``p1db_transistors`` rows, and the ``supply_current`` row.
 
+   * - R39
+     - At ff_cold in the top mode, 0.1 nH and 0.05 ohm in series with the
+       one ground pin take the least mu to 0.59 at 2.30 GHz and S11 to
+       -5.8 dB, and 0.25 nH gives mu 0.006. Every bench tied vss to the
+       ports' reference.
+     - high
+     - A second ground pin, vss_pa, for the power stage and the output
+       network's shunts, each supply decoupled on the die to its own
+       stage's ground through a damping resistor, and a stated package in
+       a bench of its own (``benches/package.spice``). The power stage's
+       ring is vss_pa's guard ring, marked as its own substrate.
+     - ``package_stability``, ``package_s11`` and ``package_s21_loss``
+       rows at every corner, the planted fault
+       ``power_ground_on_vss.patch``, and ``make record-ground``
+       (``doc/records/ground_inductance.txt``).
+   * - R50
+     - A 10 ohm tie between the two grounds gives mu 0.675 and a short
+       0.59. Without decoupling to each stage's own ground, 0.2 nH costs
+       2.8 dB of S21 at ff_cold. A shared pad term of 0.05 nH gives S11
+       -10.6 dB.
+     - medium
+     - The tie is the substrate across a 15 um keep-out around the power
+       stage's ring, about 166 ohm from the kit's well sheet resistance;
+       the bench runs it at that value and at a third. The package has the
+       shared 0.05 nH term, and the bare die sits in the same deck.
+     - ``package_stability`` (both ties), ``package_s21_loss`` (at most 1
+       dB against the bare die) and ``package_s11`` at every corner.
+
 2. Architecture changes
 =======================
 
@@ -378,6 +408,12 @@ gate, so the interstage cannot step the voltage up as the plan assumed. The
 coupling capacitor was made about four times the power stage input, so the
 divider loses about 1 dB, and the driver drain swing is checked by the
 drive bench.
+
+The power stage and the output network's shunt elements moved to a ground
+pin of their own, vss_pa, with the power stage's substrate ring as its
+guard ring. The driver, the bias, the logic and the input and interstage
+networks stay on vss. Each supply now has decoupling on the die to its
+own stage's ground.
 
 3. Suspected and not shown
 ==========================

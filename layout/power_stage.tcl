@@ -439,6 +439,21 @@ ring_side $ring_left [expr {$ring_high - 0.6}] $ring_right $ring_high
 ring_side $ring_left $ring_low [expr {$ring_left + 0.6}] $ring_high
 ring_side [expr {$ring_right - 0.6}] $ring_low $ring_right $ring_high
 
+# Power ground
+# The ring and everything inside it are the power stage's own ground,
+# vss_pa, which must stay apart from the vss that the driver, bias and
+# logic share. The substrate between this ring and the nearest vss tap is
+# the only tie between the two grounds, so the block is marked as its own
+# substrate (isosub, 81/53) out to the middle of a 15 um keep-out, which
+# keeps extraction from joining the two. With the kit's well sheet
+# resistance of 4.4 kohm a square (Magic's extraction rules) across 15 um
+# around the ring's 337 um perimeter, the tie is about 4.4 kohm x 15 /
+# (337 + 4 x 15) = 166 ohm; the substrate below the well lowers that, so
+# the package bench also runs the tie at a third.
+set keepout 15.0
+rect isosub [expr {$ring_left - $keepout / 2.0}] [expr {$ring_low - $keepout / 2.0}] \
+    [expr {$ring_right + $keepout / 2.0}] [expr {$ring_high + $keepout / 2.0}]
+
 # The ring's bottom side meets the vss bar through a via stack.
 set ys1 $ring_low
 set ys2 [expr {$ring_low + 1.6}]

@@ -124,3 +124,10 @@ C {devices/capa.sym} 1300 30 0 0 {name=Cw4 value=20f m=1}
 C {devices/gnd.sym} 1300 60 0 0 {name=l30 lab=vss global=false}
 T {wire load estimate,
 runs to the driver array} 1260 80 0 0 0.2 0.2 {layer=8}
+N -120 -300 -80 -300 {lab=vdd}
+N -80 -300 -80 -270 {lab=vdd}
+C {sky130_fd_pr/cap_mim_m3_1.sym} -80 -240 0 0 {name=C3 W=40 L=40 MF=6 model=cap_mim_m3_1 spiceprefix=X}
+C {devices/gnd.sym} -80 -210 0 0 {name=l31 lab=vss global=false}
+T {19 pF vdd decoupling
+to vss, for the logic and
+the cascode gate drive} -320 -200 0 0 0.2 0.2 {layer=8}

@@ -66,3 +66,14 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 1080 460 0 0 {name=C2 W=31.6 L=31.6 MF=1 model
 C {devices/gnd.sym} 1080 490 0 0 {name=l10 lab=vss global=false}
 T {2 pF, keeps RF off
 the power replica} 1210 450 0 0 0.2 0.2 {layer=8}
+N 120 20 200 20 {lab=vdd_drv}
+N 120 20 120 30 {lab=vdd_drv}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 120 60 0 0 {name=C3 W=40 L=40 MF=16 model=cap_mim_m3_1 spiceprefix=X}
+N 120 90 120 110 {lab=n2}
+C {sky130_fd_pr/res_generic_m1.sym} 120 140 0 0 {name=R4 W=2 L=16 model=res_generic_m1 mult=1}
+C {devices/gnd.sym} 120 170 0 0 {name=l11 lab=vss global=false}
+T {52 pF supply decoupling to the
+driver's own ground, in series
+with 1 ohm of metal1 that damps
+its resonance with the package's
+1 nH supply bond (0.7 GHz)} -230 40 0 0 0.2 0.2 {layer=8}

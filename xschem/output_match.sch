@@ -75,3 +75,13 @@ C {devices/gnd.sym} 1100 350 0 0 {name=l14 lab=vss global=false}
 T {off-core shunt coil, DC path
 of rf_out, its loss holds mu
 at 0.1 GHz} 1140 240 0 0 0.2 0.2 {layer=8}
+N 40 0 120 0 {lab=vdd_pa}
+N 120 0 120 30 {lab=vdd_pa}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 120 60 0 0 {name=C4 W=40 L=40 MF=6 model=cap_mim_m3_1 spiceprefix=X}
+N 120 90 120 110 {lab=n7}
+C {sky130_fd_pr/res_generic_m1.sym} 120 140 0 0 {name=R5 W=1 L=24 model=res_generic_m1 mult=1}
+C {devices/gnd.sym} 120 170 0 0 {name=l15 lab=vss global=false}
+T {19 pF supply decoupling to the
+power ground, with 3 ohm of
+metal1 that damps its resonance
+with the package's 1 nH bond} -230 40 0 0 0.2 0.2 {layer=8}

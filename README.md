@@ -7,7 +7,9 @@ delivers 8 dBm into 50 ohm with both its second and third harmonics at
 -30 dBc or less, and a switched mirror bias generator wakes the
 amplifier from its enable pin and sleeps at well under a microamp. A small
 decoder in SystemVerilog turns the enable and the three gain bits into
-segment and bias controls.
+segment and bias controls. The power stage and the output network return
+to a ground pin of their own, vss_pa, so the amplifier stays stable on a
+package's ground bonds.
 
 The datasheet is [`doc/datasheet.rst`](doc/datasheet.rst).
 
@@ -26,17 +28,20 @@ The signal path and its controls are shown below.
                          [drawn, Magic]                      [drawn, Magic]
                           ^  seg_on[2:0], pb_drv, vpark         ^ vb_ps       ^ en (stack gate)
            iref -> bias_gen <- en, en_b <- gain_ctrl <- enable, gain[2:0]
+
+ vss:    input_match, driver_array, interstage_match, bias_gen, gain_ctrl
+ vss_pa: power_stage, output_match
 ```
 
 | Block | Source | Contents | Drawn |
 |---|---|---|---|
 | gain_ctrl | `rtl/gain_ctrl.sv` | decoder, synthesised to sky130_fd_sc_hd cells | routed by the OpenROAD flow for timing only |
-| bias_gen | `xschem/bias_gen.sch` | reference switch, nmos and pmos mirrors, power stage replica, vpark, sleep switches | no |
+| bias_gen | `xschem/bias_gen.sch` | reference switch, nmos and pmos mirrors, power stage replica, vpark, sleep switches, 19 pF vdd decoupling | no |
 | input_match | `xschem/input_match.sch` | series coil, shunt MIM capacitor, 200 ohm shunt | no, coil off core |
 | driver_array | `xschem/driver_array.sch`, drawn in `layout/driver_array.tcl` | six unit cascode pairs in segments of 1, 2 and 3, with per-segment coupling, switched bias branch, replica of two unit fingers in the row between dummy slots, cascode gate inverter and source park clamp | yes, Magic |
-| interstage_match | `xschem/interstage_match.sch` | load coil, damping resistor, 6.4 pF coupling MIM capacitor, 2 kohm gate feed from vb_ps with a 2 pF decoupling capacitor | no, coil off core |
-| power_stage | `xschem/power_stage.sch`, drawn in `layout/power_stage.tcl` | 960 um common-source device (four rows of 120 fingers of 2 um) under a 1920 um cascode (four rows of 120 fingers of 4 um), stack gate resistor and 1.8 pF capacitor, substrate ring | yes, Magic |
-| output_match | `xschem/output_match.sch` | choke, 4.8 GHz trap at the drain, 10 pF DC block, low-pass section of a series coil and a shunt MIM capacitor from 50 ohm to 28 ohm at the drain, shunt coil as the DC path of rf_out | no, coils off core |
+| interstage_match | `xschem/interstage_match.sch` | load coil, damping resistor, 6.4 pF coupling MIM capacitor, 2 kohm gate feed from vb_ps with a 2 pF decoupling capacitor, 52 pF and 1 ohm from vdd_drv to vss | no, coil off core |
+| power_stage | `xschem/power_stage.sch`, drawn in `layout/power_stage.tcl` | 960 um common-source device (four rows of 120 fingers of 2 um) under a 1920 um cascode (four rows of 120 fingers of 4 um), stack gate resistor and 1.8 pF capacitor, substrate ring as vss_pa's guard ring | yes, Magic |
+| output_match | `xschem/output_match.sch` | choke, 4.8 GHz trap at the drain, 10 pF DC block, low-pass section of a series coil and a shunt MIM capacitor from 50 ohm to 28 ohm at the drain, shunt coil as the DC path of rf_out, 19 pF and 3 ohm from vdd_pa to vss_pa | no, coils off core |
 | step_pa | `spice/step_pa.spice` | top level, with a weak pull-down on the enable | no |
 
 driver_array and power_stage are drawn, each by one Magic script. The
@@ -66,7 +71,8 @@ The pins of `step_pa` are listed below. Every supply is at the corner's vdd.
 | vdd | supply | bias, logic and gate drive |
 | vdd_drv | supply | driver current, through the interstage coil |
 | vdd_pa | supply | power stage current, through the output choke |
-| vss | ground | substrate and every block |
+| vss | ground | substrate, bias, logic, driver, input and interstage networks |
+| vss_pa | ground | power stage and the output network's shunt elements |
 | iref | input | 20 uA reference current, sourced into the pin |
 | enable | input | high to operate, low to sleep (weak pull-down) |
 | gain0, gain1, gain2 | input | gain code, weighing 1, 2 and 3 units, no pull-down |
@@ -96,31 +102,35 @@ too.
 
 | Row | Limit | tt | ss_hot | ss_cold | ff_hot | ff_cold | ss_lowrc_hot |
 |---|---|---|---|---|---|---|---|
-| S21 top mode (dB) | >= 12 | 21.21 | 18.89 | 20.74 | 21.15 | 23.78 | 16.21 |
-| S21 top mode at the crossing (dB) | >= 15 | | | | | | 16.21 |
+| S21 top mode (dB) | >= 12 | 21.19 | 18.87 | 20.72 | 21.13 | 23.76 | 16.19 |
+| S21 top mode at the crossing (dB) | >= 15 | | | | | | 16.19 |
 | Gain span (dB) | >= 8 | 15.36 | 15.34 | 15.34 | 15.38 | 15.36 | 15.52 |
-| Least mode step (dB) | >= 0.1 | 1.477 | 1.480 | 1.482 | 1.470 | 1.469 | 1.489 |
-| S21 in code 000 (dB) | <= -40 | -50.97 | -52.48 | -51.22 | -51.80 | -48.96 | -54.22 |
+| Least mode step (dB) | >= 0.1 | 1.477 | 1.481 | 1.482 | 1.470 | 1.469 | 1.489 |
+| S21 in code 000 (dB) | <= -40 | -51.00 | -52.50 | -51.24 | -51.82 | -48.98 | -54.25 |
 | Rollett mu, 0.1 to 10 GHz | > 1 | 1.0011 | 1.0008 | 1.0008 | 1.0016 | 1.0017 | 1.0014 |
 | Wake-up (ns) | <= 500 | 198 | 248 | 289 | 158 | 165 | 193 |
 | Standby current, every pin (uA) | <= 2 | | | | 0.299 | | |
-| Supply current at 8 dBm (mA) | <= 30 | 26.1 | | | | | |
-| Output power, -3 dBm in (dBm) | >= 8 | 15.06 | 13.17 | 14.26 | 15.49 | 16.37 | 11.96 |
+| Supply current at 8 dBm (mA) | <= 30 | 26.2 | | | | | |
+| Output power, -3 dBm in (dBm) | >= 8 | 15.06 | 13.16 | 14.26 | 15.48 | 16.37 | 11.95 |
 | Device peak at 8 dBm (V) | <= 1.98 | | | | 1.513 | 1.441 | |
-| Output 1-dB point, transistors (dBm) | >= 8 | 13.93 | 12.36 | 13.65 | 13.68 | 13.00 | 11.64 |
+| Output 1-dB point, transistors (dBm) | >= 8 | 13.93 | 12.36 | 13.65 | 13.68 | 13.01 | 11.63 |
 | Power sweep reference error (dB) | <= 0.05 | 0.002 | 0.002 | 0.002 | 0.003 | 0.004 | 0.003 |
 | S11 worst mode (dB), stretch | <= -8 | -21.27 | -18.48 | -18.21 | -16.37 | -15.53 | -16.28 |
 | Second harmonic at 8 dBm out (dBc) | <= -30 | -44.1 | -39.3 | -39.1 | -43.5 | -43.8 | -41.8 |
-| Third harmonic at 8 dBm out (dBc) | <= -30 | -49.0 | -49.0 | -49.1 | -48.7 | -46.6 | -43.2 |
-| Peak PAE (%), stretch | >= 20 | 33.3 | | | | | |
-| Output 1-dB compression, model (dBm) | >= 8 at ss_hot | 14.07 | 12.47 | 13.71 | 13.86 | 12.86 | 11.87 |
+| Third harmonic at 8 dBm out (dBc) | <= -30 | -49.0 | -49.0 | -49.1 | -48.5 | -46.5 | -43.1 |
+| Peak PAE (%), stretch | >= 20 | 33.2 | | | | | |
+| Output 1-dB compression, model (dBm) | >= 8 at ss_hot | 14.06 | 12.47 | 13.71 | 13.86 | 12.87 | 11.87 |
 | Model S21 error, six modes (dB) | <= 1 | 0.065 | 0.058 | 0.062 | 0.077 | 0.072 | 0.085 |
-| Model 1-dB point less transistors (dB) | <= 0.5 | 0.139 | 0.105 | 0.060 | 0.175 | 0.145 | 0.229 |
+| Model 1-dB point less transistors (dB) | <= 0.5 | 0.137 | 0.107 | 0.059 | 0.173 | 0.141 | 0.231 |
+| Package: least mu, tie 166 ohm | > 1 | 1.0279 | 1.0293 | 1.0258 | 1.0302 | 1.0264 | 1.0334 |
+| Package: least mu, tie 55 ohm | > 1 | 1.0397 | 1.0404 | 1.0370 | 1.0425 | 1.0390 | 1.0456 |
+| Package: worst S11 (dB) | <= -8 | -12.88 | -12.80 | -11.91 | -12.74 | -11.69 | -13.91 |
+| Package: S21 lost in the top mode (dB) | <= 1 | 0.38 | 0.21 | 0.10 | 0.71 | 0.67 | 0.65 |
 
 The model's 1-dB point at corners other than ss_hot comes from `make
 record-model` of this revision (`doc/records/model_vs_transistors.txt`),
 since the sign-off judges it at ss_hot only. The least mode step over 10
-mismatch samples at tt is 1.439 dB (sample 10 of `signoff sim
+mismatch samples at tt is 1.441 dB (sample 7 of `signoff sim
 signoff/step_pa.toml gain --corner tt --samples 10`, limit 0.1 dB). Standby sums the current of every pin (vdd, vdd_drv, vdd_pa,
 iref, enable, the three gain pins and both RF pins, each by its magnitude)
 with the enable low and the gain code held at 111 and at 000 through sleep,
@@ -332,13 +342,14 @@ results to `doc/records/`, failures included.
 | `make layout-png` | pictures of the drawn blocks | `doc/driver_array_layout.png`, `doc/power_stage_layout.png` |
 | `make record-rc` | array, stage, gain and power benches with the drawn blocks extracted with capacitance only and with resistance as well (expected silicon) | `rc_extraction.txt` |
 | `make record-power-stage-drawn` | gain and power benches at tt with the power stage from its schematic and drawn, and the power bench's wall time in each | `power_stage_drawn.txt` |
+| `make record-ground` | package bench's mu with each ground term from 0 to 1 nH at tt, ss_hot and ff_cold | `ground_inductance.txt` |
 | `make record-standby-float` | every pin's current at ff_hot with the gain pins low, high and open, the enable low and then high | `standby_float.txt` |
 | `make record-model` | model bench, with its transistor power sweep, at every corner, and each corner's fitted model parameters into `model/params/` | `model_vs_transistors.txt` |
 | `make record-harmonic-network` | linear deck of the output network at tt, ss_hot and ff_cold (capacitors typical, high and low) against the previous network, and the power bench at tt | `harmonic_network.txt` |
 | `make record-code-change` | code change 011 to 100 with 1 ns of skew at ss_cold, both orders | `code_change_ss_cold.txt` |
 | `make plots` | S21 sweep at tt, power and model benches at tt and ss_hot, wake bench at tt and ss_cold | PNG plots in `doc/` |
 
-The code change, S21 sweep, harmonic network and open gain pin benches are configured in
+The code change, S21 sweep, harmonic network, open gain pin and ground sweep benches are configured in
 `mk/records.toml`, which includes `signoff/step_pa.toml`, so they run
 only through these targets and never in `signoff run`.
 
