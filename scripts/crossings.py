@@ -146,13 +146,8 @@ def failure_reason(lines, prefix):
     return lines[-1].strip() if lines else "no output"
 
 
-def read_run(folder, bench, corner, wanted=None):
-    """Figures of one signoff sim run, or raise with the reason it failed.
-
-    Exit status 1 with a figures line is a run in which signoff judged a row
-    missed, so its figures still count. wanted names the figures that must
-    be there, by default the bench's own in BENCHES.
-    """
+def run_status(folder, bench, corner):
+    """Exit status and log lines of one run that the Makefile's sim_run left."""
     base = os.path.join(folder, "%s.%s" % (bench, corner))
     try:
         with open(base + ".status") as handle:
@@ -163,7 +158,17 @@ def read_run(folder, bench, corner, wanted=None):
         raise CrossingError("not run")
     if not re.fullmatch(r"[0-9]+", status_text):
         raise CrossingError("garbled exit status '%s'" % status_text)
-    status = int(status_text)
+    return int(status_text), lines
+
+
+def read_run(folder, bench, corner, wanted=None):
+    """Figures of one signoff sim run, or raise with the reason it failed.
+
+    Exit status 1 with a figures line is a run in which signoff judged a row
+    missed, so its figures still count. wanted names the figures that must
+    be there, by default the bench's own in BENCHES.
+    """
+    status, lines = run_status(folder, bench, corner)
 
     prefix = "%s %s: " % (bench, corner)
     if status > 1:

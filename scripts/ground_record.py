@@ -10,7 +10,8 @@ import re
 import subprocess
 import sys
 
-from crossings import CrossingError, columns, corners_of, failure_reason, read_chain, write_record
+from crossings import (CrossingError, columns, corners_of, failure_reason, read_chain,
+                       run_status, write_record)
 
 TERMS = [("both", "Both ground pins together"),
          ("pa", "vss_pa's pin alone"),
@@ -49,21 +50,16 @@ def extraction_state(files):
 def read_sweep(folder, corner):
     """Figures of one ground_sweep run from its post.log, since signoff's
     summary line is cut short for a bench with this many figures."""
-    base = os.path.join(folder, "ground_sweep.%s" % corner)
     try:
-        with open(base + ".status") as handle:
-            status_text = handle.read().strip()
-        with open(base + ".log") as handle:
-            lines = [line.rstrip("\n") for line in handle if line.strip()]
-    except OSError:
-        raise RecordError("not run")
-    if not re.fullmatch(r"[0-9]+", status_text):
-        raise RecordError("garbled exit status '%s'" % status_text)
-    if int(status_text) != 0:
-        raise RecordError("exit %s, %s" % (status_text,
+        status, lines = run_status(folder, "ground_sweep", corner)
+    except CrossingError as error:
+        raise RecordError(str(error))
+    if status != 0:
+        raise RecordError("exit %d, %s" % (status,
                                            failure_reason(lines, "ground_sweep %s: " % corner)))
 
-    post = os.path.join(base, "spec", "ground_sweep", corner, "post.log")
+    post = os.path.join(folder, "ground_sweep.%s" % corner, "spec", "ground_sweep", corner,
+                        "post.log")
     figures = {}
     try:
         with open(post) as handle:

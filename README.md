@@ -91,8 +91,11 @@ own rows, at each corner. Every figure comes from the whole circuit on
 transistors in ngspice, with driver_array and power_stage simulated from
 their Magic extractions (capacitance only) and the other blocks from their
 schematics.
-The runs are `signoff sim signoff/step_pa.toml BENCH --corner CORNER
---samples 0` of this revision, one for each bench and corner. The corners
+The specification's rows are judged on the bare die, with both ground pins
+on the ports' reference and each supply pin on its source; the package
+rows are judged in the stated package of datasheet section 5.7. The runs
+are those of `signoff run signoff/step_pa.toml` (part of `make check`) on
+this revision, one for each bench and corner with mismatch off. The corners
 are tt (1.8 V, 27 C), ss_hot (1.62 V, 85 C), ss_cold (1.62 V, -40 C),
 ff_hot (1.98 V, 85 C) and ff_cold (1.98 V, -40 C), with high resistors and
 capacitors at the slow corners and low at the fast ones. The crossing
