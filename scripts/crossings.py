@@ -146,6 +146,33 @@ def failure_reason(lines, prefix):
     return lines[-1].strip() if lines else "no output"
 
 
+POST_LINE = re.compile(r"([A-Za-z_][A-Za-z0-9_]*) = (\S+)\Z")
+
+
+def read_post_figures(path):
+    """The 'name = number' lines that a bench's post printed into its
+    post.log; a missing file, another line or a number that is not finite
+    raises."""
+    if not os.path.isfile(path):
+        raise CrossingError("missing %s" % path)
+    figures = {}
+    with open(path) as handle:
+        for line in handle:
+            if not line.strip():
+                continue
+            match = POST_LINE.match(line.strip())
+            if not match:
+                raise CrossingError("unparsed line in %s: %s" % (path, line.strip()))
+            try:
+                value = float(match.group(2))
+            except ValueError:
+                raise CrossingError("unparsed number in %s: %s" % (path, line.strip()))
+            if not math.isfinite(value):
+                raise CrossingError("%s is not finite in %s" % (match.group(1), path))
+            figures[match.group(1)] = value
+    return figures
+
+
 def run_status(folder, bench, corner):
     """Exit status and log lines of one run that the Makefile's sim_run left."""
     base = os.path.join(folder, "%s.%s" % (bench, corner))
@@ -345,6 +372,25 @@ def write_record(path, text, failures, program):
     for failure in failures:
         print("%s: %s" % (program, failure), file=sys.stderr)
     return 1 if failures else 0
+
+
+def record_main(argv, description, program, record_text, errors=(CrossingError,), extra=()):
+    """Command line of a record over the corner runs in one folder: --config,
+    --runs, --out, the options named in extra (each required) and the
+    corners. record_text(config, runs, *extra, corners) gives the text and
+    its failures; an error of the kinds in errors is printed and gives 1."""
+    parser = argparse.ArgumentParser(description=description)
+    for option in ("config", "runs") + tuple(extra) + ("out",):
+        parser.add_argument("--" + option, required=True)
+    parser.add_argument("corners", nargs="+")
+    args = parser.parse_args(argv)
+    try:
+        text, failures = record_text(args.config, args.runs,
+                                     *[getattr(args, option) for option in extra], args.corners)
+    except errors as error:
+        print("%s: %s" % (program, error), file=sys.stderr)
+        return 1
+    return write_record(args.out, text, failures, program)
 
 
 def main(argv=None):

@@ -3,20 +3,17 @@
 # ground_record.py    Record of mu against the package's ground inductance
 # ----------------------------------------------------------------------------
 
-import argparse
-import math
 import os
 import re
 import subprocess
 import sys
 
 from crossings import (CrossingError, columns, corners_of, failure_reason, read_chain,
-                       run_status, write_record)
+                       read_post_figures, run_status, record_main)
 
 TERMS = [("both", "Both ground pins together"),
          ("pa", "vss_pa's pin alone"),
          ("pad", "Shared pad term")]
-FIGURE_LINE = re.compile(r"([a-z0-9_]+) = (\S+)\Z")
 STEP_NAME = re.compile(r"mu_([a-z]+)_([0-9]+)ph\Z")
 
 
@@ -60,23 +57,10 @@ def read_sweep(folder, corner):
 
     post = os.path.join(folder, "ground_sweep.%s" % corner, "spec", "ground_sweep", corner,
                         "post.log")
-    figures = {}
     try:
-        with open(post) as handle:
-            for line in handle:
-                if not line.strip():
-                    continue
-                match = FIGURE_LINE.match(line.strip())
-                if not match:
-                    raise RecordError("unparsed line '%s' in %s" % (line.strip(), post))
-                value = float(match.group(2))
-                if not math.isfinite(value):
-                    raise RecordError("%s is not finite in %s" % (match.group(1), post))
-                figures[match.group(1)] = value
-    except OSError:
-        raise RecordError("no figures in %s" % post)
-    except ValueError:
-        raise RecordError("unparsed number in %s" % post)
+        figures = read_post_figures(post)
+    except CrossingError as error:
+        raise RecordError(str(error))
 
     steps = {}
     for name in figures:
@@ -164,18 +148,7 @@ def record_text(config_path, folder, names, root="."):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(description="Record of mu against ground inductance")
-    parser.add_argument("--config", required=True)
-    parser.add_argument("--runs", required=True)
-    parser.add_argument("--out", required=True)
-    parser.add_argument("corners", nargs="+")
-    args = parser.parse_args(argv)
-    try:
-        text, failures = record_text(args.config, args.runs, args.corners)
-    except (CrossingError, RecordError) as error:
-        print("ground_record.py: %s" % error, file=sys.stderr)
-        return 1
-    return write_record(args.out, text, failures, "ground_record.py")
+    return record_main(argv, "Record of mu against ground inductance", "ground_record.py", record_text, errors=(CrossingError, RecordError))
 
 
 if __name__ == "__main__":

@@ -3,12 +3,11 @@
 # harmonic_record.py    Record of the output harmonic network
 # ----------------------------------------------------------------------------
 
-import argparse
 import os
 import sys
 
 from crossings import (CrossingError, columns, corners_of, read_chain, read_run, read_toml,
-                       write_record)
+                       record_main)
 
 NETWORK_FIGURES = ["f0_loss_db", "h2_rejection_db", "h3_rejection_db", "h2_dbc_change_db",
                    "h3_dbc_change_db", "load_r_ohm", "load_x_ohm"]
@@ -115,19 +114,7 @@ def record_text(config_path, folder, before_path, names, root="."):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(description="Record of the output harmonic network")
-    parser.add_argument("--config", required=True)
-    parser.add_argument("--runs", required=True)
-    parser.add_argument("--before", required=True)
-    parser.add_argument("--out", required=True)
-    parser.add_argument("corners", nargs="+")
-    args = parser.parse_args(argv)
-    try:
-        text, failures = record_text(args.config, args.runs, args.before, args.corners)
-    except CrossingError as error:
-        print("harmonic_record.py: %s" % error, file=sys.stderr)
-        return 1
-    return write_record(args.out, text, failures, "harmonic_record.py")
+    return record_main(argv, "Record of the output harmonic network", "harmonic_record.py", record_text, extra=("before",))
 
 
 if __name__ == "__main__":

@@ -9,9 +9,8 @@ import os
 import re
 import sys
 
-from crossings import columns, write_record
+from crossings import CrossingError, columns, read_post_figures, write_record
 
-LINE_PATTERN = re.compile(r"([A-Za-z_][A-Za-z0-9_]*) = (\S+)\Z")
 STEP = "min_step_db"
 SPREAD = [("s21_code7_db", "top mode (code 111)"), ("s21_code1_db", "bottom mode (code 001)")]
 
@@ -26,23 +25,10 @@ class MismatchError(Exception):
 
 def read_figures(path):
     """The 'name = number' lines that a bench's post printed."""
-    if not os.path.isfile(path):
-        raise MismatchError("missing %s" % path)
-    figures = {}
-    with open(path) as handle:
-        for line in handle:
-            if not line.strip():
-                continue
-            match = LINE_PATTERN.match(line.strip())
-            if not match:
-                raise MismatchError("unparsed line in %s: %s" % (path, line.strip()))
-            try:
-                value = float(match.group(2))
-            except ValueError:
-                raise MismatchError("unparsed number in %s: %s" % (path, line.strip()))
-            if not math.isfinite(value):
-                raise MismatchError("%s is not finite in %s" % (match.group(1), path))
-            figures[match.group(1)] = value
+    try:
+        figures = read_post_figures(path)
+    except CrossingError as error:
+        raise MismatchError(str(error))
     for name in [STEP] + [name for name, _ in SPREAD]:
         if name not in figures:
             raise MismatchError("no %s in %s" % (name, path))

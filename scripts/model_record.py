@@ -3,12 +3,11 @@
 # model_record.py    Record of the model against the transistors
 # ----------------------------------------------------------------------------
 
-import argparse
 import os
 import sys
 
 from crossings import (CrossingError, columns, corners_of, limits_of, limit_text,
-                       misses, read_chain, read_run, write_record)
+                       misses, read_chain, read_run, record_main)
 
 MODEL_FIGURES = ["ocp1db_dbm", "p1db_transistors_dbm", "p1db_error_db", "s21_error_db",
                  "s21_mute_db", "fit_driver_rms_db"]
@@ -74,18 +73,7 @@ def record_text(config_path, folder, names, root="."):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(description="Record of the model against the transistors")
-    parser.add_argument("--config", required=True)
-    parser.add_argument("--runs", required=True)
-    parser.add_argument("--out", required=True)
-    parser.add_argument("corners", nargs="+")
-    args = parser.parse_args(argv)
-    try:
-        text, failures = record_text(args.config, args.runs, args.corners)
-    except CrossingError as error:
-        print("model_record.py: %s" % error, file=sys.stderr)
-        return 1
-    return write_record(args.out, text, failures, "model_record.py")
+    return record_main(argv, "Record of the model against the transistors", "model_record.py", record_text)
 
 
 if __name__ == "__main__":
