@@ -13,7 +13,7 @@ endif
 
 CELLS    = bias_gen input_match driver_array interstage_match power_stage output_match
 NETLISTS = $(CELLS:%=build/netlist/%.spice)
-BENCHES  = gain stability wake drive power model logic flow
+BENCHES  = gain stability package wake drive power model logic flow
 CONFIG   = signoff/step_pa.toml
 TYPICAL  = $(BENCHES:%=build/typical/%.txt)
 

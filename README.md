@@ -324,7 +324,7 @@ make check    # unit tests, documents and the whole sign-off
 `make` writes the netlists to `build/netlist/`, each drawn block's Magic
 views, GDS and extraction to `build/layout/BLOCK/`, and each bench's figures at tt to
 `build/typical/BENCH.txt`. Every bench at tt is a target of its own, and
-make runs one job a core (from `nproc`) unless `-j` is given, so the eight
+make runs one job a core (from `nproc`) unless `-j` is given, so the nine
 benches run side by side and the model bench sets the pace. `time make` on a
 fresh clone of this revision took 5 min 12 s on 8 cores. `make test` runs the unit tests and renders every document under
 `doc/` with docutils, failing on any warning. `make check` runs `signoff
