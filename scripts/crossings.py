@@ -8,6 +8,7 @@ import json
 import math
 import os
 import re
+import subprocess
 import sys
 import tomllib
 
@@ -144,6 +145,18 @@ def failure_reason(lines, prefix):
         if line.startswith("SIGNOFF ERROR"):
             return line.strip()
     return lines[-1].strip() if lines else "no output"
+
+
+def revision():
+    """The revision of the checkout that holds these scripts, as git describe
+    gives it, '-dirty' when its tree holds changes."""
+    here = os.path.dirname(os.path.abspath(__file__))
+    try:
+        result = subprocess.run(["git", "describe", "--always", "--dirty"], cwd=here,
+                                capture_output=True, text=True, check=True)
+    except (OSError, subprocess.CalledProcessError):
+        raise CrossingError("cannot read the revision with git describe")
+    return result.stdout.strip()
 
 
 POST_LINE = re.compile(r"([A-Za-z_][A-Za-z0-9_]*) = (\S+)\Z")

@@ -32,6 +32,7 @@ class RecordTest(unittest.TestCase):
     def test_figures_and_the_sign_of_the_difference(self):
         text, failures = self.record(["tt", "ss_hot"])
         self.assertEqual(failures, [])
+        self.assertIn("at revision ", text.splitlines()[0])
         self.assertEqual(row_of(text, "tt")[1:4], ["7.50", "12.86", "-5.36"])
         self.assertEqual(row_of(text, "ss_hot")[1:4], ["7.60", "7.90", "-0.30"])
 
