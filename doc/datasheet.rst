@@ -591,13 +591,13 @@ at the same corner.
      - Transistors (dBm)
      - Model less transistors (dB)
    * - tt
-     - 14.07
+     - 14.06
      - 13.93
      - +0.14
    * - ss_hot
      - 12.47
      - 12.36
-     - +0.10
+     - +0.11
    * - ss_cold
      - 13.71
      - 13.65
@@ -605,14 +605,14 @@ at the same corner.
    * - ff_hot
      - 13.86
      - 13.68
-     - +0.18
+     - +0.17
    * - ff_cold
-     - 12.86
-     - 13.00
-     - -0.15
+     - 12.87
+     - 13.01
+     - -0.14
    * - ss_lowrc_hot
      - 11.87
-     - 11.64
+     - 11.63
      - +0.23
 
 Every difference lies within 0.23 dB, the largest at ss_lowrc_hot. The
