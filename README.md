@@ -326,7 +326,7 @@ views, GDS and extraction to `build/layout/BLOCK/`, and each bench's figures at 
 `build/typical/BENCH.txt`. Every bench at tt is a target of its own, and
 make runs one job a core (from `nproc`) unless `-j` is given, so the nine
 benches run side by side and the model bench sets the pace. `time make` on a
-fresh clone of this revision took 5 min 12 s on 8 cores. `make test` runs the unit tests and renders every document under
+fresh clone of revision 548ae22 took 7 min 50 s on 8 cores. `make test` runs the unit tests and renders every document under
 `doc/` with docutils, failing on any warning. `make check` runs `signoff
 run` on every configuration in `signoff/` (`step_pa.toml`, the amplifier,
 and `driver_array.toml` and `power_stage.toml`, each drawn block's DRC,
