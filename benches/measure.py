@@ -73,8 +73,15 @@ def rollett_mu(s11, s12, s21, s22):
                                         + np.abs(s12 * s21))
 
 
-def two_port(table):
-    return {key: table[key + "r"] + 1j * table[key + "i"] for key in ("s11", "s12", "s21", "s22")}
+TWO_PORT_COLUMNS = ["s11r", "s11i", "s12r", "s12i", "s21r", "s21i", "s22r", "s22i"]
+
+
+def least_mu(path):
+    """Least Rollett mu over the frequencies of one two-port file that an sp
+    sweep wrote with TWO_PORT_COLUMNS."""
+    table = read_table(path, TWO_PORT_COLUMNS)
+    s = {key: table[key + "r"] + 1j * table[key + "i"] for key in ("s11", "s12", "s21", "s22")}
+    return float(np.min(rollett_mu(s["s11"], s["s12"], s["s21"], s["s22"])))
 
 
 def gain_figures(s21_db, s11_db):
@@ -297,12 +304,7 @@ def measure_s21_sweep(folder):
 def measure_stability(folder):
     figures = {}
     for code in CODES:
-        table = read_table(os.path.join(folder, "stability_code%d.dat" % code),
-                           ["s11r", "s11i", "s12r", "s12i",
-                            "s21r", "s21i", "s22r", "s22i"])
-        s = two_port(table)
-        mu = rollett_mu(s["s11"], s["s12"], s["s21"], s["s22"])
-        figures["mu_code%d" % code] = float(np.min(mu))
+        figures["mu_code%d" % code] = least_mu(os.path.join(folder, "stability_code%d.dat" % code))
     figures["mu_min"] = min(figures.values())
     return figures
 
@@ -335,11 +337,8 @@ def measure_package(folder):
     }
     for tie in PACKAGE_TIES:
         for code in PACKAGE_CODES:
-            table = read_table(os.path.join(folder, "package_tie%d_code%d.dat" % (tie, code)),
-                               ["s11r", "s11i", "s12r", "s12i", "s21r", "s21i", "s22r", "s22i"])
-            s = two_port(table)
-            mu = rollett_mu(s["s11"], s["s12"], s["s21"], s["s22"])
-            figures["mu_tie%d_code%d" % (tie, code)] = float(np.min(mu))
+            figures["mu_tie%d_code%d" % (tie, code)] = least_mu(
+                os.path.join(folder, "package_tie%d_code%d.dat" % (tie, code)))
         figures["mu_tie%d_min" % tie] = min(figures["mu_tie%d_code%d" % (tie, code)]
                                             for code in PACKAGE_CODES)
     figures["mu_package_min"] = min(figures["mu_tie%d_min" % tie] for tie in PACKAGE_TIES)
@@ -377,14 +376,9 @@ def measure_ground_sweep(folder):
     for term in GROUND_TERMS:
         mu_by_ph = {}
         for inductance in GROUND_PH:
-            least = []
-            for code in PACKAGE_CODES:
-                name = "ground_%s_%dph_code%d.dat" % (term, inductance, code)
-                s = two_port(read_table(os.path.join(folder, name),
-                                        ["s11r", "s11i", "s12r", "s12i",
-                                         "s21r", "s21i", "s22r", "s22i"]))
-                least.append(float(np.min(rollett_mu(s["s11"], s["s12"], s["s21"], s["s22"]))))
-            mu_by_ph[inductance] = min(least)
+            names = ["ground_%s_%dph_code%d.dat" % (term, inductance, code)
+                     for code in PACKAGE_CODES]
+            mu_by_ph[inductance] = min(least_mu(os.path.join(folder, name)) for name in names)
             figures["mu_%s_%dph" % (term, inductance)] = mu_by_ph[inductance]
         low, high = held_range(mu_by_ph, GROUND_STATED_PH[term])
         figures["least_%s_nh" % term] = 1e-3 * low

@@ -119,7 +119,8 @@ def record_text(config_path, folder, names, root="."):
               "The unbroken range of steps around the stated value (0.2 nH for the pins, "
               "0.05 nH for the pad term) at which mu stays above 1, and the largest "
               "inductance that every corner holds.", ""]
-    table = [["Sweep"] + ["%s (nH)" % corner for corner in names] + ["Largest at every corner (nH)"]]
+    table = [["Sweep"] + ["%s (nH)" % corner for corner in names]
+             + ["Largest at every corner (nH)"]]
     for term, title in TERMS:
         row = [title]
         for corner in names:
@@ -139,7 +140,8 @@ def record_text(config_path, folder, names, root="."):
 
 
 def main(argv=None):
-    return record_main(argv, "Record of mu against ground inductance", "ground_record.py", record_text, errors=(CrossingError, RecordError))
+    return record_main(argv, "Record of mu against ground inductance", "ground_record.py",
+                       record_text, errors=(CrossingError, RecordError))
 
 
 if __name__ == "__main__":

@@ -114,7 +114,8 @@ def record_text(config_path, folder, before_path, names, root="."):
 
 
 def main(argv=None):
-    return record_main(argv, "Record of the output harmonic network", "harmonic_record.py", record_text, extra=("before",))
+    return record_main(argv, "Record of the output harmonic network", "harmonic_record.py",
+                       record_text, extra=("before",))
 
 
 if __name__ == "__main__":

@@ -73,7 +73,8 @@ def record_text(config_path, folder, names, root="."):
 
 
 def main(argv=None):
-    return record_main(argv, "Record of the model against the transistors", "model_record.py", record_text)
+    return record_main(argv, "Record of the model against the transistors", "model_record.py",
+                       record_text)
 
 
 if __name__ == "__main__":
